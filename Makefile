@@ -1,0 +1,44 @@
+# ranged-cutoff-highpass: build, tests and sign-off
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+BENCHES := ac wakeup offset supply pdown servo startup noise thd
+
+.PHONY: all seq test signoff typical seq-sim clean
+
+all: seq
+
+seq: build/seq/hpf_seq.spice
+
+build/seq/hpf_seq.v: rtl/hpf_seq.sv flow/synth_seq.ys
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -s flow/synth_seq.ys
+
+build/seq/hpf_seq.spice: build/seq/hpf_seq.v scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py build/seq/hpf_seq.v build/seq/hpf_seq.spice
+
+seq-sim: build/seq/hpf_seq_tb.vvp
+	vvp -n build/seq/hpf_seq_tb.vvp
+
+build/seq/hpf_seq_tb.vvp: rtl/hpf_seq.sv tb/hpf_seq_tb.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ tb/hpf_seq_tb.sv rtl/hpf_seq.sv
+
+test: all
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+signoff: all
+	signoff run signoff/hpf.toml
+
+# the whole circuit at typical, one bench after another
+typical: all
+	for bench in $(BENCHES); do signoff sim signoff/hpf.toml $$bench --corner tt || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+* noise bench: middle code, output noise 1 Hz to 10 kHz, estimated from .noise
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../cells/hpf_core.spice
+.param vdd=1.2
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref 0 iref 10n
+vvcm vcmsrc 0 0.35
+rvcm vcmsrc vcm 10k
+
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+vbr1 br1src 0 {vdd}
+rbr1 br1src br1 1k
+vbr2 br2src 0 {vdd}
+rbr2 br2src br2 1k
+rbr3 br3 0 1k
+rbr4 br4 0 1k
+rboost boost 0 1k
+rbias boostbias 0 1k
+
+vin insrc 0 dc 0.35 ac 1
+rin insrc in 1k
+
+xcore vdd 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
+xboost out vb boost boostbias vnb 0 hpf_boost
+xcin out in cap_cmim w=115.5u l=115.5u
+cload out 0 200f
+
+* The sparse solver stays: KLU breaks .noise.
+.control
+noise v(out) vin dec 20 1 10k
+setplot noise2
+let vn_uvrms = 1e6 * onoise_total
+print vn_uvrms
+.endc
+.end

@@ -1,0 +1,43 @@
+* supply bench: highest code after READY, whole circuit
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../build/seq/hpf_seq.spice
+.include ../cells/hpf_logic.spice
+.include ../cells/hpf_core.spice
+.include ../cells/hpf.spice
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+iref 0 iref 10n
+vvcm vcmsrc 0 0.35
+rvcm vcmsrc vcm 10k
+
+ven ensrc 0 pwl(0 0 5u 0 5.001u {vdd})
+ren ensrc en 1k
+vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+rclk clksrc clk 1k
+vc2 ctrl2src 0 {vdd}
+rc2 ctrl2src ctrl2 1k
+rc0 ctrl0 0 1k
+rc1 ctrl1 0 1k
+
+vin insrc 0 0.35
+rin insrc in 1k
+
+xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
+cload out 0 200f
+cready ready 0 10f
+
+.ic v(out)=0.35 v(xdut.vb)=0.35
+.tran 0.05u 140u
+
+.control
+run
+meas tran ready_s when v(ready)=0.6 rise=1
+meas tran idd_avg avg i(vdd) from=115u to=140u
+let idd_ua = -1e6 * idd_avg
+print idd_ua
+.endc
+.end

@@ -1,0 +1,47 @@
+* wakeup bench: lowest code, VA set off during power-down, whole circuit
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../build/seq/hpf_seq.spice
+.include ../cells/hpf_logic.spice
+.include ../cells/hpf_core.spice
+.include ../cells/hpf.spice
+.param vdd=1.2 va_offset=0.2
+.option method=gear reltol=1e-4
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 10n
+vvcm vcmsrc 0 0.35
+rvcm vcmsrc vcm 10k
+
+* EN at 10 us, 1 MHz clock, code 0
+ven ensrc 0 pwl(0 0 10u 0 10.001u {vdd})
+ren ensrc en 1k
+vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+rclk clksrc clk 1k
+rc0 ctrl0 0 1k
+rc1 ctrl1 0 1k
+rc2 ctrl2 0 1k
+
+* input step during power-down sets VA off
+vin insrc 0 pwl(0 0.35 2u 0.35 2.1u {0.35 + va_offset})
+rin insrc in 1k
+
+xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
+cload out 0 200f
+cready ready 0 10f
+
+.ic v(out)=0.35 v(xdut.vb)=0.35
+.tran 0.05u 160u
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+meas tran va_start find v(out) at=9u
+meas tran ready_s when v(ready)=0.6 rise=1
+let va_mv = 1000 * (v(out) - 0.35)
+wrdata wakeup.txt v(out) v(xdut.vb)
+.endc
+.end

@@ -1,0 +1,5 @@
+# Measurements on ngspice wrdata output
+
+
+class MeasureError(Exception):
+    pass
