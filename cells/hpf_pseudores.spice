@@ -20,9 +20,10 @@ xmf VDD IG VG VSS sg13_lv_nmos w=1u l=1u ng=1                ; V_GS near 0.1 V a
 xmfs VG VNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1              ; one bias finger, 10 nA
 xgoff VG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1         ; holds the stack off in power-down
 
-* no compensation cap on IG
-* A MOS cap there leaked 0.55 nA of gate current at 0.53 V, half the lowest code. The
-* loop settles within 10 us on the node's own capacitance.
+* gate loop compensation
+* MIM, because a MOS cap here leaked 0.55 nA of gate current at 0.53 V, half the
+* lowest code. It also halves the gate line's overshoot when the code steps up.
+xcig IG VSS cap_cmim w=20u l=20u                              ; 0.6 pF
 
 * power-down inverter
 xenp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1

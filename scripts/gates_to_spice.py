@@ -90,7 +90,7 @@ def strip_comments(text):
 
 
 def split_statements(text):
-    """Yield (line, text) for each statement; endmodule stands alone."""
+    """Return (line, text) for each statement; endmodule stands alone."""
     statements = []
     current = []
     start_line = None
