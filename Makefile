@@ -17,7 +17,7 @@ build/seq/hpf_seq.v: rtl/hpf_seq.sv flow/synth_seq.ys
 	yosys -q -l build/seq/synth.log -s flow/synth_seq.ys
 
 build/seq/hpf_seq.spice: build/seq/hpf_seq.v scripts/gates_to_spice.py
-	python3 scripts/gates_to_spice.py build/seq/hpf_seq.v build/seq/hpf_seq.spice
+	python3 scripts/gates_to_spice.py --verilog build/seq/hpf_seq.v --output build/seq/hpf_seq.spice
 
 seq-sim: build/seq/hpf_seq_tb.vvp
 	vvp -n build/seq/hpf_seq_tb.vvp

@@ -7,7 +7,7 @@
 .include ../cells/hpf_core.spice
 .include ../cells/hpf.spice
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
 
 vdd vdd 0 {vdd}
 iref 0 iref 10n
@@ -29,7 +29,7 @@ xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
 cload out 0 200f
 cready ready 0 10f
 
-.tran 0.05u 60u
+.tran 5n 60u
 
 .control
 run

@@ -7,7 +7,7 @@
 .include ../cells/hpf_core.spice
 .include ../cells/hpf.spice
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
 
 vdd vdd 0 {vdd}
 iref 0 iref 10n
@@ -31,7 +31,7 @@ cload out 0 200f
 cready ready 0 10f
 
 .ic v(out)=0.35 v(xdut.vb)=0.35
-.tran 0.05u 140u
+.tran 5n 140u
 
 .control
 run

@@ -7,7 +7,7 @@
 .include ../cells/hpf_core.spice
 .include ../cells/hpf.spice
 .param vdd=1.2 va_offset=0.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ cload out 0 200f
 cready ready 0 10f
 
 .ic v(out)=0.35 v(xdut.vb)=0.35
-.tran 0.05u 160u
+.tran 5n 160u
 
 .control
 set wr_vecnames

@@ -1,0 +1,58 @@
+* hpf_logic: power-gated wake-up sequencer with its always-on interface
+.subckt hpf_logic VDD VSS EN CLK CTRL0 CTRL1 CTRL2 BOOST BOOST_BIAS BR1 BR2 BR3 BR4 READY
+
+* Enable inversion (always on)
+Xen_inv EN_N EN VDD VSS sg13g2_inv_1
+
+* Power header
+* Long and narrow to hold its off current near 0.4 nA at ff 70 C. It carries
+* only the average current, about 0.5 uA and 2 mV drop at tt; the decap below
+* supplies the clock-edge peaks.
+XMheader VDDL EN_N VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+
+* VDDL discharge
+* We pull VDDL to ground while EN is low so the logic always restarts from
+* zero and standby current settles within microseconds instead of the
+* milliseconds the decap would take to leak down. At 0.5 um it brings VDDL
+* under 0.12 V in about 0.13 us.
+XMdischarge VDDL EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* VDDL decap
+* About 5 pF of PMOS gate cap. The worst clock edge (cycle 64) pulls about
+* 0.3 pC in under a nanosecond, too fast for the header, so the droop is near
+* 60 mV on that edge. A 24 pF decap held it under 20 mV but leaked 158 nA of
+* gate current at tt for as long as the IP runs, a quarter of the supply limit.
+* PMOS for its lower gate leakage; it is off with VDDL in standby.
+XMdecap VDDL VSS VDDL VDDL sg13_lv_pmos w=200u l=2u ng=20
+
+* Clock gate
+* Only the NAND is always on. Its inverter sits on VDDL, because on VDD it
+* would leak about 3 nA at ff 70 C with its input high. READY stops the clock
+* with this plain gate: READY rises while CLK is high, so the gated clock only
+* falls early, which no rising-edge flop sees.
+Xclk_nand CLK_N EN CLK READY_N VDD VSS sg13g2_nand3_1
+Xclk_inv CLK_G CLK_N VDDL VSS sg13g2_inv_1
+Xready_inv READY_N READY VDDL VSS sg13g2_inv_1
+
+* Reset qualifier
+* RST holds the flops and clamps until VDDL passes the NAND threshold. The
+* inverter is on VDDL for the same reason as in the clock gate.
+Xrst_nand RST VDDL EN VDD VSS sg13g2_nand2_1
+Xrst_inv RST_N RST VDDL VSS sg13g2_inv_1
+
+* Sequencer
+Xseq VDDL VSS CLK_G RST_N CTRL0 CTRL1 CTRL2 BOOST BOOST_BIAS BR1 BR2 BR3 BR4 READY hpf_seq
+
+* Output clamps
+* NMOS pull-downs instead of AND gates: in power-down they are on with no
+* voltage across them, so they add no standby current. Near-minimum size, as
+* they only hold nodes that the reset has already pulled low.
+XMclamp_boost BOOST RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMclamp_bias BOOST_BIAS RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMclamp_br1 BR1 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMclamp_br2 BR2 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMclamp_br3 BR3 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMclamp_br4 BR4 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMclamp_ready READY RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+.ends hpf_logic
