@@ -26,6 +26,7 @@ DECK = """* ac bench, code {code}
 * supply and reference
 vdd vdd 0 {{vdd}}
 iref 0 iref 10n
+ciref iref 0 1p
 vvcm vcmsrc 0 0.35
 rvcm vcmsrc vcm 10k
 

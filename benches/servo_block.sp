@@ -21,6 +21,7 @@
 * transient see a closed loop.
 .subckt servo_channel VDD EN BR1 BR2 BR3 BR4 BOOST BOOST_BIAS VCM IN
 iref 0 iref 10n
+ciref iref 0 1p
 xsplit VDD 0 iref EN BR1 BR2 BR3 BR4 ig vn vp vpc vnb vnbc hpf_splitter
 xres va vb ig vg VDD 0 vnb EN hpf_pseudores
 

@@ -19,8 +19,8 @@ XMdischarge VDDL EN_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * VDDL decap
 * About 5 pF of PMOS gate cap. The worst clock edge (cycle 64) pulls about
-* 0.3 pC in under a nanosecond, too fast for the header, so the droop is near
-* 60 mV on that edge. A 24 pF decap held it under 20 mV but leaked 158 nA of
+* 0.3 pC in under a nanosecond, too fast for the header, so VDDL dips by
+* 80 mV at tt on that edge. A 24 pF decap held it under 20 mV but leaked 158 nA of
 * gate current at tt for as long as the IP runs, a quarter of the supply limit.
 * PMOS for its lower gate leakage; it is off with VDDL in standby.
 XMdecap VDDL VSS VDDL VDDL sg13_lv_pmos w=200u l=2u ng=20
