@@ -28,3 +28,35 @@ V_th, so an off switch at l=1u leaks 93 pA against 6 pA at l=0.13u. The switches
 back at minimum length. At ff, 70 C even those leak 0.27 nA each, which is what holds
 the lowest code at 4.3 Hz in that corner. Off branches need a negative V_GS on their
 switch, for example by steering the unit current away while the branch is off.
+
+Supply current with the clock running
+-------------------------------------
+The first whole-circuit supply run gave 0.85 uA at the highest code after READY, against
+0.6 uA. The count had stopped, but CLK still toggled the nine flip-flops, and the 24 pF
+PMOS decap on the logic supply leaked 158 nA of gate current. READY now gates the clock
+in the always-on NAND (a three-input NAND of CLK, EN and the inverted READY), and the
+decap is 5 pF. The supply bench then gave 0.526 uA at tt, and the sequencer's own deck
+shows VDDL dipping by 80 mV on the worst clock edge, with the windows still exact.
+
+Always-on clamps
+----------------
+The first plan held the sequencer outputs low with always-on AND gates. One
+sg13g2_and2_1 leaks 3.3 to 3.6 nA at ff, 70 C, 1.32 V, so seven of them alone would
+pass the 20 nA power-down limit. The clamps are NMOS pull-downs driven by the reset
+line. They conduct in power-down with no voltage across them, so they draw nothing.
+
+Solver stalls at clock edges
+----------------------------
+The whole-circuit decks stopped with 'timestep too small' at the first clock edge after
+EN. We tightened abstol and vntol, set trtol=1, capped the step at 5 ns and gave the
+bench's reference source 1 pF of output capacitance. That carries tt through, and
+ss_cold at +0.2 V. The ss_cold run at -0.2 V and both ff_hot runs still stop at a clock
+edge, with the reference line at 34 mV in the ff corner, so the reference needs more
+V_GS there.
+
+OTA offset
+----------
+The offset bench gives 12.7 mV for mean plus three sigma at tt, where the plan expected
+about 5 mV. A block run with the fold sinks' mismatch switched off dropped the OTA's
+random offset from 3.5 mV to 0.85 mV sigma. The sinks carry twice the pair's current on
+10 um2 each, so they need more area or a lower share of the current.
