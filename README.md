@@ -52,7 +52,7 @@ The tests, as CI runs them (pytest on the measurement code, then `signoff run` o
 
 ## Tools
 
-The project needs ngspice with the kit's OSDI models, Yosys, Icarus Verilog, Python 3 with numpy and pytest, and the sign-off command `signoff`, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the kit's OSDI models, Yosys, Icarus Verilog, Python 3 with numpy and pytest (matplotlib for scripts/plot_ac.py, which draws the datasheet plot), and the sign-off command `signoff`, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
