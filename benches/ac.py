@@ -92,7 +92,8 @@ def simulate(folder, tag, header, netlist, code, vdd):
     data.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", done.stdout):
+    # ngspice writes most of its errors to stderr, so both streams are searched.
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", done.stdout + done.stderr):
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
     prints = {}
     for name in ("replica_vds", "gate_line", "feed_headroom", "va_rest"):
