@@ -57,9 +57,29 @@ let replica_vds = v(xcore.ig) - v(vb)
 let gate_line = v(xcore.vg)
 let feed_headroom = {vdd_value} - v(xcore.ig)
 let va_rest = 1000 * abs(v(out) - v(vb))
-print replica_vds gate_line feed_headroom va_rest
+let ig_level = v(xcore.ig)
+let iref_level = v(iref)
+print replica_vds gate_line feed_headroom va_rest ig_level iref_level
 ac dec 20 0.01 100k
 wrdata {data} vm(out) vm(insrc)
+.endc
+.end
+"""
+
+SPLITTER_DECK = """* splitter code currents, IG held at each code's operating voltage
+.include {header}
+.include {netlist}
+.option gmin=1e-15
+
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vlow low 0 0
+{copies}
+
+.control
+op
+{lets}
+print {names}
 .endc
 .end
 """
@@ -79,6 +99,26 @@ def typical_header(text):
     return text
 
 
+def printed(text, source, names):
+    values = {}
+    for name in names:
+        found = re.search(rf"(?m)^{name} = (\S+)", text)
+        if not found:
+            raise MeasureError(f"{source} has no {name}")
+        values[name] = float(found[1])
+    return values
+
+
+def run_deck(deck):
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
+    log.write_text(done.stdout + done.stderr)
+    # ngspice writes most of its errors to stderr, so both streams are searched.
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    return done, log
+
+
 def simulate(folder, tag, header, netlist, code, vdd):
     levels = CODES[code]
     branches = "\n".join(
@@ -88,24 +128,34 @@ def simulate(folder, tag, header, netlist, code, vdd):
     deck = folder / f"ac_{tag}_code{code}.sp"
     deck.write_text(DECK.format(code=code, header=header, netlist=netlist, root=ROOT,
                                 branches=branches, data=data, vdd_value=vdd))
-    log = deck.with_suffix(".log")
     data.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
-    log.write_text(done.stdout + done.stderr)
-    # ngspice writes most of its errors to stderr, so both streams are searched.
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
-    prints = {}
-    for name in ("replica_vds", "gate_line", "feed_headroom", "va_rest"):
-        found = re.search(rf"(?m)^{name} = (\S+)", done.stdout)
-        if not found:
-            raise MeasureError(f"{log.name} has no {name}")
-        prints[name] = float(found[1])
+    done, log = run_deck(deck)
+    prints = printed(done.stdout, log.name,
+                     ("replica_vds", "gate_line", "feed_headroom", "va_rest", "ig_level", "iref_level"))
     table = wrdata.read(data, ["frequency", "vm(out)", "vm(insrc)"])
     gain = table["vm(out)"] / table["vm(insrc)"]
     fc = corner_frequency(table["frequency"], gain)
     passband = 20 * math.log10(gain_at(table["frequency"], gain, 10 * fc))
     return fc, passband, prints
+
+
+def code_currents(folder, header, netlist, ig_levels):
+    """Mirror current into IG for each code, in nA, with IG held by a source."""
+    copies, lets, names = [], [], []
+    for code, level in enumerate(ig_levels):
+        gates = " ".join("en" if on else "low" for on in CODES[code])
+        copies.append(f"iref{code} 0 iref{code} 10n\n"
+                      f"vig{code} ig{code} 0 {level:.6g}\n"
+                      f"xsplit{code} vdd 0 iref{code} en {gates} ig{code} vn{code} vp{code} "
+                      f"vpc{code} vnb{code} vnbc{code} hpf_splitter")
+        lets.append(f"let code{code}_current = 1e9 * i(vig{code})")
+        names.append(f"code{code}_current")
+    deck = folder / "splitter_codes.sp"
+    deck.write_text(SPLITTER_DECK.format(header=header, netlist=netlist, copies="\n".join(copies),
+                                         lets="\n".join(lets), names=" ".join(names)))
+    done, log = run_deck(deck)
+    values = printed(done.stdout, log.name, names)
+    return [values[name] for name in names]
 
 
 def main():
@@ -121,6 +171,7 @@ def main():
     typical = folder / "header_typical.spice"
     typical.write_text(typical_header(header_path.read_text()))
     fc_mid_typ, _, _ = simulate(folder, "typical", typical, netlist, MIDDLE, 1.2)
+    currents = code_currents(folder, header_path, netlist, [prints[code]["ig_level"] for code in range(5)])
 
     for code in range(5):
         print(f"fc_code{code}_hz = {fc[code]:.6g}")
@@ -137,6 +188,9 @@ def main():
     print(f"gate_line_highest_v = {prints[4]['gate_line']:.6g}")
     print(f"feed_headroom_highest_v = {prints[4]['feed_headroom']:.6g}")
     print(f"va_rest_mv = {prints[0]['va_rest']:.6g}")
+    print(f"v_iref_mv = {1000 * prints[0]['iref_level']:.6g}")
+    for code in range(5):
+        print(f"i_code{code}_na = {currents[code]:.6g}")
 
 
 if __name__ == "__main__":
