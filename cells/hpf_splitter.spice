@@ -4,68 +4,58 @@
 * reference, biased in every mode
 * IREF (10 nA) is the cascode line. It runs through 10 cascode fingers on top of 10 unit
 * fingers, so a branch unit runs high against the reference by about exp(-V(IREF)/U_T).
-* Units and cascodes are strings of three w=0.15u l=10u devices to hold V(IREF) near
-* 0.11 V at ff and 70 C, where wide fingers left it at 34 mV.
+* Units and cascodes are strings of two w=0.15u l=10u devices, which hold V(IREF) near
+* 90 mV at ff and 70 C, where wide fingers left it at 34 mV. Longer strings raise it
+* further but carry more channel charge, which kicks VN and IREF at wake-up.
 xnrefc_a IREF IREF nrefc1 VSS sg13_lv_nmos w=1.5u l=10u ng=10
-xnrefc_b nrefc1 IREF nrefc2 VSS sg13_lv_nmos w=1.5u l=10u ng=10
-xnrefc_c nrefc2 IREF VN VSS sg13_lv_nmos w=1.5u l=10u ng=10
+xnrefc_b nrefc1 IREF VN VSS sg13_lv_nmos w=1.5u l=10u ng=10
 xnref_a VN VN nref1 VSS sg13_lv_nmos w=1.5u l=10u ng=10
-xnref_b nref1 VN nref2 VSS sg13_lv_nmos w=1.5u l=10u ng=10
-xnref_c nref2 VN VSS VSS sg13_lv_nmos w=1.5u l=10u ng=10
+xnref_b nref1 VN VSS VSS sg13_lv_nmos w=1.5u l=10u ng=10
 
 * code branches: units, EN cut, cascodes, switch, dump
 * An off branch draws its current from DUMP, so its cascode drain stays high and the
 * switch into NS is held off at a negative V_GS. A switch whose source fell to VSS leaked
 * 0.27 nA into the mirror at ff and 70 C.
 * The EN cut lets each cascode source float up in power-down. A cascode pulled down to
-* VSS there held 0.3 V of V_GS, and its channel charge kicked IREF up 0.2 V at wake-up.
+* VSS there sat at the whole V(IREF) of V_GS, and at wake-up its channel charge kicked
+* IREF up by as much as 0.2 V.
 
 xn1_a d1 VN n11 VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xn1_b n11 VN n12 VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xn1_c n12 VN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xn1_b n11 VN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xe1 e1 EN d1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc1_a s1 IREF c11 VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xc1_b c11 IREF c12 VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xc1_c c12 IREF e1 VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xc1_b c11 IREF e1 VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xs1 NS EN s1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1                ; base branch, on with EN
 
 xn2_a d2 VN n21 VSS sg13_lv_nmos w=0.3u l=10u ng=2
-xn2_b n21 VN n22 VSS sg13_lv_nmos w=0.3u l=10u ng=2
-xn2_c n22 VN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=2
+xn2_b n21 VN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=2
 xe2 e2 EN d2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc2_a s2 IREF c21 VSS sg13_lv_nmos w=0.3u l=10u ng=2
-xc2_b c21 IREF c22 VSS sg13_lv_nmos w=0.3u l=10u ng=2
-xc2_c c22 IREF e2 VSS sg13_lv_nmos w=0.3u l=10u ng=2
+xc2_b c21 IREF e2 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 xs2 NS BR1 s2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xd2 s2 BR1 DUMP VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 xn5_a d5 VN n51 VSS sg13_lv_nmos w=0.75u l=10u ng=5
-xn5_b n51 VN n52 VSS sg13_lv_nmos w=0.75u l=10u ng=5
-xn5_c n52 VN VSS VSS sg13_lv_nmos w=0.75u l=10u ng=5
+xn5_b n51 VN VSS VSS sg13_lv_nmos w=0.75u l=10u ng=5
 xe5 e5 EN d5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc5_a s5 IREF c51 VSS sg13_lv_nmos w=0.75u l=10u ng=5
-xc5_b c51 IREF c52 VSS sg13_lv_nmos w=0.75u l=10u ng=5
-xc5_c c52 IREF e5 VSS sg13_lv_nmos w=0.75u l=10u ng=5
+xc5_b c51 IREF e5 VSS sg13_lv_nmos w=0.75u l=10u ng=5
 xs5 NS BR2 s5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xd5 s5 BR2 DUMP VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 xn16_a d16 VN n161 VSS sg13_lv_nmos w=2.4u l=10u ng=16
-xn16_b n161 VN n162 VSS sg13_lv_nmos w=2.4u l=10u ng=16
-xn16_c n162 VN VSS VSS sg13_lv_nmos w=2.4u l=10u ng=16
+xn16_b n161 VN VSS VSS sg13_lv_nmos w=2.4u l=10u ng=16
 xe16 e16 EN d16 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc16_a s16 IREF c161 VSS sg13_lv_nmos w=2.4u l=10u ng=16
-xc16_b c161 IREF c162 VSS sg13_lv_nmos w=2.4u l=10u ng=16
-xc16_c c162 IREF e16 VSS sg13_lv_nmos w=2.4u l=10u ng=16
+xc16_b c161 IREF e16 VSS sg13_lv_nmos w=2.4u l=10u ng=16
 xs16 NS BR3 s16 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xd16 s16 BR3 DUMP VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 xn40_a d40 VN n401 VSS sg13_lv_nmos w=6u l=10u ng=40
-xn40_b n401 VN n402 VSS sg13_lv_nmos w=6u l=10u ng=40
-xn40_c n402 VN VSS VSS sg13_lv_nmos w=6u l=10u ng=40
+xn40_b n401 VN VSS VSS sg13_lv_nmos w=6u l=10u ng=40
 xe40 e40 EN d40 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc40_a s40 IREF c401 VSS sg13_lv_nmos w=6u l=10u ng=40
-xc40_b c401 IREF c402 VSS sg13_lv_nmos w=6u l=10u ng=40
-xc40_c c402 IREF e40 VSS sg13_lv_nmos w=6u l=10u ng=40
+xc40_b c401 IREF e40 VSS sg13_lv_nmos w=6u l=10u ng=40
 xs40 NS BR4 s40 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xd40 s40 BR4 DUMP VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
@@ -84,12 +74,10 @@ xpmof NS EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1                 ; mirror off i
 
 * PMOS line from 20 units
 xnf_a df VN nf1 VSS sg13_lv_nmos w=3u l=10u ng=20
-xnf_b nf1 VN nf2 VSS sg13_lv_nmos w=3u l=10u ng=20
-xnf_c nf2 VN VSS VSS sg13_lv_nmos w=3u l=10u ng=20
+xnf_b nf1 VN VSS VSS sg13_lv_nmos w=3u l=10u ng=20
 xef ef EN df VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcf_a sf IREF cf1 VSS sg13_lv_nmos w=3u l=10u ng=20
-xcf_b cf1 IREF cf2 VSS sg13_lv_nmos w=3u l=10u ng=20
-xcf_c cf2 IREF ef VSS sg13_lv_nmos w=3u l=10u ng=20
+xcf_b cf1 IREF ef VSS sg13_lv_nmos w=3u l=10u ng=20
 xsf VP EN sf VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xpd VP VP VDD VDD sg13_lv_pmos w=2u l=4u ng=2                     ; 2 PMOS fingers, 10 nA each
 xpof VP EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1  
