@@ -28,8 +28,8 @@ xres va vb ig vg VDD 0 vnb EN hpf_pseudores
 vmeas_ota VDD vdd_ota 0
 vmeas_follower VDD vdd_follower 0
 rcm VCM inp 10k
-xota vdd_ota 0 inp vfb out vp vpc vnb vnbc hpf_ota
-xfol vdd_follower 0 out vb vnb hpf_follower
+xota vdd_ota 0 inp vfb out vp vpc vnb vnbc EN hpf_ota
+xfol vdd_follower 0 out vb vnb EN hpf_follower
 xboost va vb BOOST BOOST_BIAS vnb 0 hpf_boost
 
 vinj vb vfb dc 0 ac 1

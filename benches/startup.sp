@@ -32,6 +32,10 @@ cload out 0 200f
 .tran 0.02u 80u
 
 .control
+* With EN low most nodes hang on leakage, and at ss, 0 C the plain operating point can
+* fail. The fallback pseudo-transient then needs far longer than its default 10 us,
+* because the reference line charges from 10 nA.
+optran 1 1 1 100n 300u 0
 set wr_vecnames
 set wr_singlescale
 run

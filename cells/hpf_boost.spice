@@ -5,9 +5,10 @@
 xswitch VA BOOST VB VSS sg13_lv_nmos w=0.15u l=2.5u ng=1         ; about 80 kOhm at V_GS = 0.85 V
 
 * extra sink, about 2 uA
-* Two wide 0.5 um fingers replace about 150 reference fingers and add only 75 fF
-* to VNB instead of about 420 fF. The ratio rests on width and length effects, so
-* the current moves with corner (2.0 uA tt, 2.1 uA ss at 0 C, 3.2 uA ff at 70 C).
+* Seven 10 um fingers replace about 200 reference fingers. The lv model's current per
+* width still climbs steeply up to 10 um, and the former 21 um fingers lay outside its
+* fitted range, so the ratio was read from the model at each corner (2.1 uA tt, 2.2 uA
+* ss at 0 C, 2.3 uA ff at 70 C).
 xenable VB BOOST_BIAS sink VSS sg13_lv_nmos w=0.5u l=0.5u ng=1   ; 11 mV drop at 2 uA, small leakage when off
-xsink sink VNB VSS VSS sg13_lv_nmos w=42u l=0.5u ng=2
+xsink sink VNB VSS VSS sg13_lv_nmos w=70u l=0.6u ng=7
 .ends hpf_boost

@@ -52,11 +52,14 @@ xpof VP EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 * The OTA and follower sinks use short fingers to keep VNB light. They are referred to
 * VP rather than VN because short and long NMOS track poorly over corners.
 xpb  VNBC VP VDD VDD sg13_lv_pmos w=1u l=4u ng=1               ; one PMOS finger, 10 nA
-xnbc VNBC VNBC VNB VSS sg13_lv_nmos w=1u l=1u ng=1         ; cascode diode
+xnbc VNBC VNBC VNB VSS sg13_lv_nmos w=0.15u l=10u ng=1       ; weak cascode diode
 xnb  VNB VNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1             ; bias finger, 10 nA
 
 * PMOS cascode line, 10 nA
-xnpc VPC VNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-xppc VPC VPC VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1         ; weak diode, about 0.15 V above VP
+* xnpc sits at V_GS = 0 under the full supply in power-down, so an EN switch cuts it.
+xnpce VPC EN npc VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xnpc npc VNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+xppc  VPC VPC ppc2 VDD sg13_lv_pmos w=0.15u l=10u ng=1        ; weak diode as two in series, about 0.15 V above VP
+xppc2 ppc2 VPC VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
 xpcof VPC EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1  
 .ends hpf_splitter
