@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BENCHES := ac wakeup offset supply pdown servo startup noise thd
 
-.PHONY: all seq test signoff typical seq-sim clean
+.PHONY: all seq test signoff typical seq-sim mismatch crossings clean
 
 all: seq
 
@@ -39,6 +39,13 @@ signoff: all
 # the whole circuit at typical, one bench after another
 typical: all
 	for bench in $(BENCHES); do signoff sim signoff/hpf.toml $$bench --corner tt || exit 1; done
+
+# outside CI: 200 mismatch samples and the range crossings, each writing its doc page
+mismatch: all
+	python3 scripts/mismatch.py --samples 200 --jobs 8
+
+crossings: all
+	python3 scripts/crossings.py --jobs 4
 
 clean:
 	rm -rf build

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench at the range crossings and write doc/crossings.rst."""
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "signoff/crossings/hpf_crossings.toml"
+LIMIT_FILES = ["signoff/hpf.limits.toml", "signoff/hpf.toml"]
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+
+
+def limits():
+    rows = {}
+    for path in LIMIT_FILES:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            rows[row["figure"]] = row
+    return rows
+
+
+def run(bench, corner, out):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", f"{out}/{bench}_{corner}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures, errors = {}, []
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            for item in match.group(3).split(", "):
+                name, _, value = item.partition("=")
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    errors.append(item.strip())
+        elif line.startswith(bench) or "error" in line.lower() or "not measured" in line:
+            errors.append(line.strip())
+    if result.returncode != 0 and not figures:
+        errors.append(f"signoff sim exit {result.returncode}: {result.stderr.strip()[-300:]}")
+    return bench, corner, figures, errors, " ".join(command[:6])
+
+
+def verdict(row, value):
+    if row is None:
+        return "", "no limit"
+    low, high = row.get("min"), row.get("max")
+    limit = " to ".join(str(v) for v in (low, high) if v is not None)
+    if low is not None and high is None:
+        limit = f"at least {low}"
+    if high is not None and low is None:
+        limit = f"at most {high}"
+    met = (low is None or value >= low) and (high is None or value <= high)
+    scope = ""
+    if row.get("corners"):
+        scope = f" ({', '.join(row['corners'])} only)"
+    if row.get("stretch"):
+        scope += " (stretch)"
+    return limit + scope, "met" if met else "MISSED"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    args = parser.parse_args()
+
+    config = tomllib.loads(Path(CONFIG).read_text())
+    corners = [corner["name"] for corner in config["corner"]]
+    benches = [bench["name"] for bench in config["bench"]]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda job: run(*job, args.out), [(b, c) for b in benches for c in corners]))
+
+    rows = limits()
+    described = {c["name"]: c for c in config["corner"]}
+    lines = [
+        "Range crossings",
+        "===============",
+        "",
+        "Each block's shortest bench is run once where the supply, temperature and process",
+        "extremes cross, and where the passives sit at the opposite extreme to the",
+        "transistors. The figures below are written by scripts/crossings.py (``make",
+        "crossings``) from ``signoff sim`` runs of the schematic; the file is generated, so",
+        "edit the script, not the table. Limits are the specification's, judged here at",
+        "corners the specification does not name, so a miss is a finding, not a sign-off",
+        "result.",
+        "",
+        ".. list-table:: Crossing corners",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Devices",
+        "     - Supply (V)",
+        "     - Temperature (C)",
+        "     - Passives",
+    ]
+    for name in corners:
+        c = described[name]
+        lines += [f"   * - {name}", f"     - {c['process']}", f"     - {c['vdd']}", f"     - {c['temp']}", f"     - {c.get('res', '')}"]
+    misses = 0
+    for bench in benches:
+        lines += ["", bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Corner", "     - Figure", "     - Value", "     - Limit", "     - Status"]
+        notes = []
+        for b, corner, figures, errors, command in results:
+            if b != bench:
+                continue
+            if not figures:
+                lines += [f"   * - {corner}", "     - (none)", "     - ", "     - ", "     - RUN FAILED"]
+                misses += 1
+            for name, value in figures.items():
+                limit, status = verdict(rows.get(f"{bench}.{name}"), value)
+                misses += status == "MISSED"
+                lines += [f"   * - {corner}", f"     - {name}", f"     - {value:.4g}", f"     - {limit}", f"     - {status}"]
+            notes += [f"{corner}: {error}" for error in errors]
+        if notes:
+            lines += ["", "Messages from the runs:", ""] + [f"- ``{note}``" for note in notes]
+    lines += ["", f"Misses and failed runs in this table: {misses}.", ""]
+    Path(args.doc).write_text("\n".join(lines))
+    print(f"crossings: wrote {args.doc}, {misses} misses or failed runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
