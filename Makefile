@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-BENCHES := ac wakeup offset supply pdown servo startup noise thd
+BENCHES := ac wakeup offset supply pdown servo startup noise thd gateloop
 
 .PHONY: all seq test signoff typical seq-sim mismatch crossings clean
 

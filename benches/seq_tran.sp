@@ -1,4 +1,4 @@
-hpf_logic wake-up sequence at transistor level, tt 27 C 1.2 V
+hpf_logic wake-up sequence at transistor level
 
 * Conventions
 * CLK rises at 0.5 us + n us, EN rises at 5 us, so the edge at 5.5 us is
@@ -13,25 +13,35 @@ hpf_logic wake-up sequence at transistor level, tt 27 C 1.2 V
 .include ../build/seq/hpf_seq.spice
 .include ../cells/hpf_logic.spice
 
-.param supply=1.2
-.temp 27
+.param vdd=1.2
 
 * Solver
-* With default tolerances the solver stalls at some clock edges (timestep too
-* small, reported on node clk). Tighter abstol and vntol plus trtol=1 get
-* through at tt and ff.
-.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
+.option method=gear
 .option num_threads=1
 
+* Step grid
+* Its corners are breakpoints every 5 ns from 15 ns before to 40 ns after each
+* clock edge and around the CTRL step and EN fall, so the step is short only there.
+* With a plain 50 ns cap and no grid the solver stops at a clock edge with
+* 'timestep too small' at any tolerance, and a plain 5 ns cap is twice as slow.
+Vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 520n 0
++ 525n 1m 530n 0 535n 1m 540n 0 985n 1m 990n 0 995n 1m 1000n 0 1005n 1m 1010n 0 1015n 1m
++ 1020n 0 1025n 1m 1030n 0 1035n 1m 1040n 0) r=40n
+Rgrid grid 0 1g
+Vgrid_events events 0 pwl(0 0 102.685u 0 102.69u 1m 102.695u 0 102.7u 1m 102.705u 0 102.71u 1m
++ 102.72u 0 102.73u 1m 102.74u 0 104.185u 1m 104.19u 0 104.195u 1m 104.2u 0 104.205u 1m
++ 104.21u 0 104.22u 1m 104.23u 0 104.24u 1m)
+Rgrid_events events 0 1g
+
 * Supply and stimulus
-Vdd vdd 0 {supply}
+Vdd vdd 0 {vdd}
 Vsense vdd vdd_logic 0
-Ven en 0 pwl(0 0 5u 0 5.001u {supply} 104.2u {supply} 104.201u 0)
-Vclk clk_source 0 pwl(0 0 0.5u 0 0.501u {supply} 1u {supply} 1.001u 0 1.5u 0) r=0.5u
+Ven en 0 pwl(0 0 5u 0 5.001u {vdd} 104.2u {vdd} 104.201u 0)
+Vclk clk_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 1.5u 0) r=0.5u
 Rclk clk_source clk 1k
-Vctrl0 ctrl0 0 pwl(0 0 102.7u 0 102.701u {supply})
-Vctrl1 ctrl1 0 pwl(0 {supply} 102.7u {supply} 102.701u 0)
-Vctrl2 ctrl2 0 pwl(0 0 102.7u 0 102.701u {supply})
+Vctrl0 ctrl0 0 pwl(0 0 102.7u 0 102.701u {vdd})
+Vctrl1 ctrl1 0 pwl(0 {vdd} 102.7u {vdd} 102.701u 0)
+Vctrl2 ctrl2 0 pwl(0 0 102.7u 0 102.701u {vdd})
 
 * Device under test
 X1 vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boost_bias br1 br2 br3 br4 ready hpf_logic
@@ -46,11 +56,11 @@ Cbr4 br4 0 10f
 Cready ready 0 10f
 
 * Window edges, relative to EN
-.meas tran boost_rise trig v(en) val={supply/2} rise=1 targ v(boost) val={supply/2} rise=1
-.meas tran boost_fall trig v(en) val={supply/2} rise=1 targ v(boost) val={supply/2} fall=1
-.meas tran bias_rise trig v(en) val={supply/2} rise=1 targ v(boost_bias) val={supply/2} rise=1
-.meas tran bias_fall trig v(en) val={supply/2} rise=1 targ v(boost_bias) val={supply/2} fall=1
-.meas tran ready_rise trig v(en) val={supply/2} rise=1 targ v(ready) val={supply/2} rise=1
+.meas tran boost_rise trig v(en) val={vdd/2} rise=1 targ v(boost) val={vdd/2} rise=1
+.meas tran boost_fall trig v(en) val={vdd/2} rise=1 targ v(boost) val={vdd/2} fall=1
+.meas tran bias_rise trig v(en) val={vdd/2} rise=1 targ v(boost_bias) val={vdd/2} rise=1
+.meas tran bias_fall trig v(en) val={vdd/2} rise=1 targ v(boost_bias) val={vdd/2} fall=1
+.meas tran ready_rise trig v(en) val={vdd/2} rise=1 targ v(ready) val={vdd/2} rise=1
 .meas tran boost_cycles param='(boost_fall - boost_rise) / 1u'
 .meas tran ready_cycles param='(ready_rise - boost_rise) / 1u'
 
@@ -58,27 +68,27 @@ Cready ready 0 10f
 .meas tran br3_in_boost find v(br3) at=20u
 .meas tran br2_in_settle find v(br2) at=80u
 .meas tran br3_in_settle find v(br3) at=80u
-.meas tran br4_code_step trig v(ctrl2) val={supply/2} rise=1 targ v(br4) val={supply/2} td=102u rise=1
+.meas tran br4_code_step trig v(ctrl2) val={vdd/2} rise=1 targ v(br4) val={vdd/2} td=102u rise=1
 
 * Outputs in power-down
 .meas tran outputs_low_start max par('v(boost)+v(boost_bias)+v(br1)+v(br2)+v(br3)+v(br4)+v(ready)') from=0.1u to=5u
 .meas tran outputs_low_end max par('v(boost)+v(boost_bias)+v(br1)+v(br2)+v(br3)+v(br4)+v(ready)') from=104.5u to=120u
 
 * Wake-up and shut-down
-.meas tran reset_release trig v(en) val={supply/2} rise=1 targ v(x1.rst_n) val={supply/2} rise=1
-.meas tran vddl_settle trig v(en) val={supply/2} rise=1 targ v(x1.vddl) val={0.99*supply} rise=1
-.meas tran vddl_off trig v(en) val={supply/2} fall=1 targ v(x1.vddl) val={0.1*supply} fall=1
+.meas tran reset_release trig v(en) val={vdd/2} rise=1 targ v(x1.rst_n) val={vdd/2} rise=1
+.meas tran vddl_settle trig v(en) val={vdd/2} rise=1 targ v(x1.vddl) val={0.99*vdd} rise=1
+.meas tran vddl_off trig v(en) val={vdd/2} fall=1 targ v(x1.vddl) val={0.1*vdd} fall=1
 
 * Supply
 .meas tran vddl_min min v(x1.vddl) from=7u to=104u
-.meas tran vddl_droop param='supply - vddl_min'
+.meas tran vddl_droop param='vdd - vddl_min'
 .meas tran vddl_run avg v(x1.vddl) from=7u to=104u
-.meas tran header_drop param='supply - vddl_run'
+.meas tran header_drop param='vdd - vddl_run'
 .meas tran i_run avg i(vsense) from=7u to=104u
 .meas tran i_supply_peak max i(vsense) from=7u to=104u
 .meas tran i_standby avg i(vsense) from=106u to=118u
 .meas tran i_standby_start avg i(vsense) from=0.5u to=4.5u
 
-.tran 5n 120u
+.tran 200n 120u
 
 .end

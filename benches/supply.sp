@@ -7,7 +7,7 @@
 .include ../cells/hpf_core.spice
 .include ../cells/hpf.spice
 .param vdd=1.2
-.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
+.option method=gear abstol=1e-14 trtol=1
 
 vdd vdd 0 {vdd}
 iref 0 iref 10n
@@ -31,8 +31,14 @@ xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
 cload out 0 200f
 cready ready 0 10f
 
+* step grid, as in the wakeup bench
+vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 520n 0
++ 525n 1m 530n 0 535n 1m 540n 0 985n 1m 990n 0 995n 1m 1000n 0 1005n 1m 1010n 0 1015n 1m
++ 1020n 0 1025n 1m 1030n 0 1035n 1m 1040n 0) r=40n
+rgrid grid 0 1g
+
 .ic v(out)=0.35 v(xdut.vb)=0.35
-.tran 5n 140u
+.tran 200n 140u
 
 .control
 run

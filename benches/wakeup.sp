@@ -7,7 +7,7 @@
 .include ../cells/hpf_core.spice
 .include ../cells/hpf.spice
 .param vdd=1.2 va_offset=0.2
-.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
+.option method=gear abstol=1e-14 trtol=1
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -33,8 +33,17 @@ xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
 cload out 0 200f
 cready ready 0 10f
 
+* step grid
+* Its corners are breakpoints every 5 ns from 15 ns before to 40 ns after each
+* clock edge, so the step is short only there. With a plain 50 ns cap the solver
+* stops at a clock edge with 'timestep too small', and a 5 ns cap is slow.
+vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 520n 0
++ 525n 1m 530n 0 535n 1m 540n 0 985n 1m 990n 0 995n 1m 1000n 0 1005n 1m 1010n 0 1015n 1m
++ 1020n 0 1025n 1m 1030n 0 1035n 1m 1040n 0) r=40n
+rgrid grid 0 1g
+
 .ic v(out)=0.35 v(xdut.vb)=0.35
-.tran 5n 160u
+.tran 200n 160u
 
 .control
 set wr_vecnames

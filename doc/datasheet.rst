@@ -12,7 +12,7 @@ With C_total = Cin + 200 fF load + wiring, f_c = 1 / (2 pi R C_total).
 A servo made of a PMOS-input folded-cascode OTA and an NMOS source follower holds VB
 at VCM. The replica's drain is fed by a PMOS 1:1 mirror, and an NMOS follower from that
 drain drives the gate line of the stack, so the replica stays saturated where a plain
-diode would not (doc/failures.rst).
+diode would not (see the Design failures page, "Replica diode not saturated at ff, 70 C").
 
 Ports
 -----

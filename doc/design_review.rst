@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, in readings that worked concrete cases
 through it by hand and by arithmetic on the kit's data. A second reading of the plan
 added two cases (C1 and C2). Each finding below names the run or test that covers it
-in this project. Where the circuit moved away from the plan, doc/failures.rst says why.
+in this project. Where the circuit moved away from the plan, the Design failures page says why.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +84,111 @@ in this project. Where the circuit moved away from the plan, doc/failures.rst sa
      - Both measures fail unless VB ends within 15 mV of VCM.
      - wakeup and startup benches (``--final-ref`` of the settle measure, and the
        start-up post script); tests in tests/test_settle.py
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read again, netlists, benches and a clean-clone CI run,
+and ten cases came out (D1 to D10). Most misses at ff_hot shared one cause: at ff,
+70 C an lv NMOS near V_GS = 0 conducts about as much as a unit. The figures below are
+from ``signoff sim`` runs of each bench on the schematic at tt, ss_cold and ff_hot on
+2026-12-25, which the CI run repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The reference cascode was a diode on top of the unit diode, so every unit ran
+       high by 1 / (1 - exp(-V(IREF)/U_T)), 46% at ff, 70 C with V(IREF) at 34 mV, and
+       each off branch switch leaked 0.27 nA into the mirror.
+     - blocked fc_ratio at ff_hot
+     - Units and cascodes are strings of two w=0.15u l=10u devices, which hold V(IREF)
+       at 88 mV at ff_hot. An off branch draws its unit current from a dump line, so its
+       switch into the mirror sits at a negative V_GS. The ac bench now gives 1.09 to
+       70.1 nA for the five codes at ff_hot and fc_ratio 54.5 there (59.3 at tt).
+     - fc_ratio and fc_mid at every corner; the ac bench prints ``v_iref_mv`` and
+       ``i_code0_na`` to ``i_code4_na``; the splitter's own bench
+       (``benches/splitter_op.sp``) in the range crossings
+   * - D2
+     - At the highest code each stack device carried 0.84 nA at l=10u, an inversion
+       coefficient near 0.1, and code 4 read 56.2 Hz at tt.
+     - cost fc_ratio margin
+     - Stack devices and replica fingers are l=5u, which halves the inversion
+       coefficient. Code 4 reads 54.6 Hz at tt with the new splitter, and the worst
+       code error at tt is 14.6%.
+     - fc_ratio and fc_nominal rows
+   * - D3
+     - With EN low, five paths were held off only by an NMOS at V_GS = 0, and pdown read
+       101.5 nA at ff_hot.
+     - blocked pdown at ff_hot
+     - The follower has a PMOS drain header, the OTA's mirror is pulled up and its
+       cascode cut, the cascode lines and branch cascodes have EN switches. The pdown
+       bench gives 10.9 nA at ff_hot (logic 2.9, pseudo-resistor 5.1, splitter 1.5, OTA
+       0.9, follower 0.4 nA) and 0.67 nA at tt.
+     - pdown row at every corner; the pdown bench prints each block's current
+   * - D4
+     - Three of six wake-up runs stopped with 'timestep too small'.
+     - blocked wakeup
+     - The sequencer's own deck reproduced the stop at a clock edge with the logic alone,
+       so the cause is the transistor-level flip-flops under a 50 ns step cap. A run with
+       strict tolerances traced IREF through the ss_cold failure at 10.04 us and found it
+       moving only 12 mV in 0.6 us, so the reference line does not jump there and the
+       case's guess is wrong for this circuit. The benches now carry a step grid of
+       breakpoints around each clock edge, and abstol is 1e-14, below VA's 0.2 pA
+       leakage budget, with trtol=1. All six runs settle: 70.35 us at tt, 70.46 us at
+       ss_cold and 69.11 us at ff_hot, at both offsets.
+     - wakeup row, six runs; the Design failures page, "Solver stalls at clock edges"
+   * - D5
+     - VB peaked 95 mV above VA 0.6 us after BOOST_BIAS fell together with BOOST, and the
+       release step sat outside the 2 mV band.
+     - cost wakeup margin
+     - Ending BOOST_BIAS at cycle 48 was tried and was worse: VB rang with a 12 us period
+       and VA stayed 7.8 mV off after release. The window stays at cycles 32 to 63. The
+       release step (about 96 mV on VB) settles in 6 us on VB's own small capacitance, and
+       the runs settle 30 us inside the limit.
+     - wakeup row at both offsets
+   * - D6
+     - The OTA's fold sinks had only 50 to 80 mV of V_DS at ff, 70 C, the gain fell to
+       about 120 and the offset reached 18.0 mV at ff_hot.
+     - blocked offset at ff_hot
+     - A weak cascode-bias diode (VNBC) holds the fold nodes near 0.18 V at ff, 70 C and
+       0.33 V at ss, 0 C, and the sinks are 20 strings of two fingers, 40 um2 a side.
+       The offset row (30 samples, mean plus three sigma) reads 4.3 mV at tt, 4.7 mV at
+       ss_cold and 4.9 mV at ff_hot.
+     - offset row at every corner
+   * - D7
+     - The gate loop (IG, follower, gate line, replica) had about 23 deg of margin at
+       the highest code, and nothing measured it.
+     - threatened wakeup and code changes
+     - The gate follower runs at about 40 nA from three bias fingers. The gateloop bench
+       breaks the loop at the replica's gate and gives at least 60.4 deg at tt, 64.8 deg
+       at ss_cold and 62.5 deg at ff_hot over the lowest code, the highest code, BOOST
+       alone and BOOST with BOOST_BIAS.
+     - project rows gate_pm_low, gate_pm_high, gate_pm_boost and gate_pm_boost_alone
+       (at least 45 deg, every corner)
+   * - D8
+     - The servo bench never measured cycles 0 to 31, where BOOST runs alone and the
+       follower drives 20.6 pF through the switch.
+     - servo_pm could pass while the loop failed
+     - The boost run measures BOOST alone and BOOST with BOOST_BIAS under their own
+       names. BOOST alone gave 45 deg at tt, so a small sink (about 130 nA) now loads the
+       follower while BOOST is high. BOOST alone reads 59.8 deg at tt, 67.1 at ss_cold
+       and 62.4 at ff_hot.
+     - servo_pm row (``pm_boost_deg`` and ``pm_boost_bias_deg``)
+   * - D9
+     - Each whole-circuit transient took 20 to 23 minutes on one core.
+     - threatened the CI budget
+     - WAKEUP_D9_FIX
+     - CI time in the README
+   * - D10
+     - Two devices lay outside the lv model's range (xppc at l=20u, the boost sink at
+       21 um fingers).
+     - model used outside its fit
+     - xppc is two l=10u devices in series and the boost sink has seven 10 um fingers.
+     - tests/test_model_range.py reads every lv device of the cells

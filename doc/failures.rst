@@ -31,7 +31,11 @@ at l=0.13u (one device, V_GS = 0, V_DS = 0.5 V, tt). The switches are back at mi
 length. At ff, 70 C even those leak 0.27 nA each in that one-device run, which is what
 holds the lowest code at 4.6 Hz at ff_hot in the CI run. Off branches need a negative
 V_GS on their switch, for example by steering the unit current away while the branch is
-off.
+off. The splitter now does that: an off branch draws its unit current from a dump line,
+and its switch sits at a negative V_GS. The reference cascode was a diode stacked on the
+unit diode, which ran every unit 46% high at ff, 70 C, and the units and cascodes are now
+strings of two w=0.15u l=10u devices, which hold V(IREF) at 88 mV there. The ac bench at
+ff_hot (signoff sim, 2026-12-25) gives 1.09 nA for the lowest code and fc_ratio 54.5.
 
 Supply current with the clock running
 -------------------------------------
@@ -53,16 +57,87 @@ so they draw nothing.
 
 Solver stalls at clock edges
 ----------------------------
-The whole-circuit decks stopped with 'timestep too small' at the first clock edge after
-EN. We tightened abstol and vntol, set trtol=1, capped the step at 5 ns and gave the
-bench's reference source 1 pF of output capacitance. That carries tt through, and
-ss_cold at +0.2 V. The ss_cold run at -0.2 V and both ff_hot runs still stop at a clock
-edge, with the reference line at 34 mV in the ff corner, so the reference needs more
-V_GS there.
+The whole-circuit decks stopped with 'timestep too small' at clock edges. The first
+remedy (tighter abstol and vntol, trtol=1, a 5 ns step cap) carried tt through but cost
+20 minutes a run, and three of six wake-up runs still stopped. The sequencer's own deck
+(benches/seq_tran.sp, logic alone) showed the cause: with a plain 50 ns cap it stops at
+a clock edge at every tolerance we tried, with one flip-flop it runs, and the core
+without the logic runs 160 us at a 50 ns cap in 7 s. The transistor-level flip-flops
+need short steps at each edge, and ngspice's least step is tied to the largest one.
+The benches now carry a step grid, a 1 mV source on 1 GOhm whose corners are
+breakpoints every 5 ns from 15 ns before to 40 ns after each clock edge, with a 200 ns
+cap between edges.
+
+With the grid and default tolerances the ss_cold wake-up runs stopped again, now 38 ns
+after EN, naming node iref. A run with strict tolerances traced IREF through that
+instant, and it moves only 12 mV in 0.6 us, with no step. The review's guess that the
+reference line jumps there does not hold for this circuit. Re-running the first 14 us
+with one tolerance changed at a time showed that abstol decides it there: the default
+1 pA current tolerance is larger than the leakage budget of VA (0.2 pA). With
+abstol=1e-14 alone the ss_cold runs then stopped at READY (106.5 us), and with trtol=1
+added all six runs went through. The wake-up run at tt, +0.2 V settled at 70.35 us in
+every setting we compared (default or strict tolerances, 50 or 200 ns cap), so the
+tolerances move the solver's path and not the result.
 
 OTA offset
 ----------
 The offset bench gives 12.7 mV for mean plus three sigma at tt, where the plan expected
 about 5 mV. A block run with the fold sinks' mismatch switched off dropped the OTA's
 random offset from 3.5 mV to 0.85 mV sigma. The sinks carry twice the pair's current on
-10 um2 each, so they need more area or a lower share of the current.
+10 um2 each, so they need more area or a lower share of the current. At ff, 70 C the
+fold nodes also sat only 28 mV above VNB, so the sinks left saturation and the gain fell
+to about 120, which gave 18.0 mV at ff_hot. A weak cascode-bias diode now makes a
+separate cascode line (VNBC) that holds the fold nodes near 0.18 V at ff, 70 C, and
+each sink is 20 strings of two fingers, 40 um2. The offset bench (30 samples) then gave
+4.3 mV at tt, 4.7 mV at ss_cold and 4.9 mV at ff_hot (signoff sim, 2026-12-25).
+
+Leakage in power-down at ff, 70 C
+---------------------------------
+The pdown bench read 101.5 nA at ff_hot in the CI run of 2026-12-24. Five paths were held
+off only by an NMOS at V_GS = 0 under the full supply, which at ff, 70 C conducts about 7
+nA a square. The follower now has a PMOS drain header, the OTA's mirror is pulled up with
+its cascode cut, and the cascode lines and every branch cascode have an EN switch. The
+bench now prints each block's current and gives 10.9 nA at ff_hot.
+
+Servo margin with BOOST alone
+-----------------------------
+For cycles 0 to 31 BOOST is high without BOOST_BIAS, and the follower drives VA's 20 pF
+through the switch on about 86 nA. Measured on its own, that state had 45 deg of margin
+at tt. A small sink of about 130 nA, enabled by BOOST, raises it to 59.8 deg at tt, 67.1
+deg at ss_cold and 62.4 deg at ff_hot. The sink is far too weak to pull VB down before
+the servo runs, which is what the 2 uA BOOST_BIAS sink would do.
+
+Gate loop margin
+----------------
+The gate loop (IG, gate follower, gate line, replica) had its second pole at the gate line,
+biased by 10 nA, and the design review estimated about 23 deg of margin at the highest
+code. Nothing measured it. The gateloop bench breaks the loop at the replica's gate. With three bias fingers (about 40
+nA) in the follower it gives at least 60.4 deg at tt over the lowest code, the highest
+code and both boost states.
+
+Boost bias released early
+-------------------------
+In the tt wake-up run VB jumps about 96 mV above VA when BOOST and BOOST_BIAS fall
+together at 74.5 us, and VA - VB re-enters the 2 mV band about 6 us later, at 80.4 us.
+We tried ending BOOST_BIAS at cycle 48 instead of 64, so that VB would settle while the
+switch still ties VA to it. VB then jumped 30 mV at 58.5 us and rang with a period near
+12 us, because the servo drives VA's 20 pF through the switch. It was still 5.5 mV off
+at release, and VA stayed 7.8 mV from VB after it (wake-up run at tt, +0.2 V, with the
+step grid). The window is back at cycles 32 to 63. The release step stays outside the
+band, but it settles within 6 us on VB's own small capacitance.
+
+Gate reference for distortion
+-----------------------------
+With the replica's source on VB the stack conducts I_F (1 - exp(-(VA - VB)/U_T)), which
+is not odd in VA - VB, and the thd bench gives -37.0 dB at tt, -37.2 dB at ss_cold and -36.3 dB at
+ff_hot, with about 19 mV of baseline shift. We built the alternative, a five-device
+buffer (PMOS pair, about 6.5 nA) that copies the stack's middle node onto the
+replica's source. It needed Miller compensation into the copy node and a 13 nA standing
+sink, because the gate loop makes that node look like a capacitor. The thd bench then
+gave -56.3, -55.6 and -56.3 dB, under 1 mV of baseline shift, and the ac and gateloop
+rows still held at the three corners. Its own loop had only about 45 deg at the lowest
+code, and its offset moves f_c by about 4% a millivolt. Thirty mismatch samples of the
+ac bench at tt gave a middle-code f_c sigma of 0.89 Hz (11.1%) with the buffer against
+0.56 Hz (6.9%) without it. We keep VB as the reference, because the corner frequency
+is a binding figure and THD is a stretch row. A buffer with a much larger input pair is
+the next thing to try.

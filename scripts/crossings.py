@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run each block's shortest bench at the range crossings and write doc/crossings.rst."""
 import argparse
+from datetime import date
 import re
 import subprocess
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 
 CONFIG = "signoff/crossings/hpf_crossings.toml"
 LIMIT_FILES = ["signoff/hpf.limits.toml", "signoff/hpf.toml"]
-FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)( [^:]*)?: (.*)$")
 
 
 def limits():
@@ -28,10 +29,11 @@ def run(bench, corner, out):
     for line in result.stdout.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(", "):
+            params = (match.group(3) or "").strip()
+            for item in match.group(4).split(", "):
                 name, _, value = item.partition("=")
                 try:
-                    figures[name.strip()] = float(value)
+                    figures[(name.strip(), params)] = float(value)
                 except ValueError:
                     errors.append(item.strip())
         elif line.startswith(bench) or "error" in line.lower() or "not measured" in line:
@@ -81,10 +83,10 @@ def main():
         "Each block's shortest bench is run once where the supply, temperature and process",
         "extremes cross, and where the passives sit at the opposite extreme to the",
         "transistors. The figures below are written by scripts/crossings.py (``make",
-        "crossings``) from ``signoff sim`` runs of the schematic; the file is generated, so",
-        "edit the script, not the table. Limits are the specification's, judged here at",
-        "corners the specification does not name, so a miss is a finding, not a sign-off",
-        "result.",
+        f"crossings``) from ``signoff sim`` runs of the schematic on {date.today().isoformat()}.",
+        "The file is generated, so edit the script rather than the table. The limits are the",
+        "specification's, judged here at corners that it does not name, so a miss is a",
+        "finding rather than a sign-off result.",
         "",
         ".. list-table:: Crossing corners",
         "   :header-rows: 1",
@@ -109,10 +111,11 @@ def main():
             if not figures:
                 lines += [f"   * - {corner}", "     - (none)", "     - ", "     - ", "     - RUN FAILED"]
                 misses += 1
-            for name, value in figures.items():
+            for (name, params), value in figures.items():
                 limit, status = verdict(rows.get(f"{bench}.{name}"), value)
                 misses += status == "MISSED"
-                lines += [f"   * - {corner}", f"     - {name}", f"     - {value:.4g}", f"     - {limit}", f"     - {status}"]
+                label = f"{name} ({params})" if params else name
+                lines += [f"   * - {corner}", f"     - {label}", f"     - {value:.4g}", f"     - {limit}", f"     - {status}"]
             notes += [f"{corner}: {error}" for error in errors]
         if notes:
             lines += ["", "Messages from the runs:", ""] + [f"- ``{note}``" for note in notes]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run 200 mismatch samples of the offset bench and of the middle code's f_c at tt; write doc/mismatch.rst."""
 import argparse
+from datetime import date
 import re
 import statistics
 import subprocess
@@ -23,7 +24,11 @@ def samples(bench, name, count, jobs, out):
     subprocess.run(command, capture_output=True, text=True)
     values, missing = [], []
     for index in range(1, count + 1):
-        value = figure(folder / "spec" / bench / f"tt_sample_{index}" / "run.log", name)
+        run = folder / "spec" / bench / f"tt_sample_{index}"
+        # a deck logs to run.log, a command bench to command.log
+        value = figure(run / "run.log", name)
+        if value is None:
+            value = figure(run / "command.log", name)
         if value is None:
             missing.append(index)
         else:
@@ -72,8 +77,8 @@ def main():
         "========",
         "",
         f"We run {args.samples} mismatch samples of the offset bench and of the ac bench at tt,",
-        "with signoff's fixed seeds, on the schematic. The offset bench reports abs(VA - VCM)",
-        "at the middle code. The ac bench gives the middle code's f_c, which we compare with",
+        f"with signoff's fixed seeds, on the schematic, in the run of {date.today().isoformat()}.",
+        "The offset bench reports abs(VA - VCM) at the middle code. The ac bench gives the middle code's f_c, which we compare with",
         f"its nominal {NOMINAL_MID_HZ:g} Hz. This file is written by scripts/mismatch.py",
         "(``make mismatch``); edit the script, not the tables.",
         "",
