@@ -8,6 +8,7 @@
 .include ../cells/hpf.spice
 .param vdd=1.2
 .option method=gear abstol=1e-14 trtol=1
+* solver settings as in the wakeup bench
 
 vdd vdd 0 {vdd}
 iref 0 iref 10n
@@ -38,12 +39,12 @@ vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 
 rgrid grid 0 1g
 
 .ic v(out)=0.35 v(xdut.vb)=0.35
-.tran 200n 140u
+.tran 200n 125u
 
 .control
 run
 meas tran ready_s when v(ready)=0.6 rise=1
-meas tran idd_avg avg i(vdd) from=115u to=140u
+meas tran idd_avg avg i(vdd) from=110u to=125u
 let idd_ua = -1e6 * idd_avg
 print idd_ua
 .endc

@@ -8,6 +8,8 @@
 .include ../cells/hpf.spice
 .param vdd=1.2 va_offset=0.2
 .option method=gear abstol=1e-14 trtol=1
+* The default abstol of 1 pA is above VA's leakage budget, and with it the ss_cold
+* runs stop at clock edges. trtol=1 carries them past READY.
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -43,7 +45,8 @@ vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 
 rgrid grid 0 1g
 
 .ic v(out)=0.35 v(xdut.vb)=0.35
-.tran 200n 160u
+* A settle at the 100 us limit ends at 110 us and still gets its 20 us hold.
+.tran 200n 132u
 
 .control
 set wr_vecnames

@@ -184,7 +184,10 @@ from ``signoff sim`` runs of each bench on the schematic at tt, ss_cold and ff_h
    * - D9
      - Each whole-circuit transient took 20 to 23 minutes on one core.
      - threatened the CI budget
-     - WAKEUP_D9_FIX
+     - The step grid lets the step grow to 200 ns between clock edges, and the wake-up
+       run ends at 132 us and the supply run at 125 us. A wake-up run at tt took 376 s on
+       one core with two short runs beside it, against 300 s, so this case is still open
+       (see the Design failures page, "Whole-circuit run time").
      - CI time in the README
    * - D10
      - Two devices lay outside the lv model's range (xppc at l=20u, the boost sink at

@@ -141,3 +141,16 @@ ac bench at tt gave a middle-code f_c sigma of 0.89 Hz (11.1%) with the buffer a
 0.56 Hz (6.9%) without it. We keep VB as the reference, because the corner frequency
 is a binding figure and THD is a stretch row. A buffer with a much larger input pair is
 the next thing to try.
+
+Whole-circuit run time
+----------------------
+Each whole-circuit transient should take at most 5 minutes on one core. We recorded
+four attempts, all at tt, +0.2 V unless noted. A 5 ns step cap with strict tolerances
+took 20 to 23 minutes in the CI run of 2026-12-24. The step grid with default
+tolerances and a 200 ns cap took 344 s with four runs sharing the cores, but stopped at
+ss_cold. With abstol=1e-14 and trtol=1 all six runs went through, and one run of 160 us
+took 376 s with two short runs beside it. A grid of half as many breakpoints stopped at
+15.5 us at tt. The runs now end at 132 us (wake-up) and 125 us (supply). About 300
+time points a microsecond fall in the stretch where the sequencer counts, and most of
+the time goes into the flip-flops' PSP devices, so the logic, not the core, sets this
+figure. The CI time in the README is the record.
