@@ -160,7 +160,6 @@ spans = {}
 for index, branch in enumerate(rows):
     y = FIRST + index * ROW
     string_row(y)
-    nets = branch_nets(branch)
     column = branches.index(branch)
     for node in range(1, 6):
         x = track_x(node, column)
