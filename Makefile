@@ -3,14 +3,31 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 
 BENCHES := ac wakeup offset supply pdown servo startup noise thd gateloop
 
-.PHONY: all seq test signoff typical seq-sim mismatch crossings clean
+.PHONY: all seq layout test signoff typical seq-sim mismatch crossings layout-png clean
 
-all: seq
+all: seq layout
 
 seq: build/seq/hpf_seq.spice
+
+layout: build/layout/hpf_core.gds build/core/hpf_core.spice
+
+build/layout/hpf_core.gds: layout/hpf_core.py layout/splitter.py layout/pseudores.py layout/ota.py
+	mkdir -p build/layout
+	klayout -zz -r layout/hpf_core.py
+
+# the core's schematic for LVS, with the four blocks it instantiates
+build/core/hpf_core.spice: cells/hpf_core.spice cells/hpf_splitter.spice cells/hpf_pseudores.spice cells/hpf_ota.spice cells/hpf_follower.spice
+	mkdir -p build/core
+	cat $^ > $@
+
+layout-png: build/layout/hpf_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/hpf_core.gds doc/hpf_core_layout.png
 
 build/seq/hpf_seq.v: rtl/hpf_seq.sv flow/synth_seq.ys
 	mkdir -p build/seq

@@ -20,7 +20,6 @@ MIDDLE = 2
 DECK = """* ac bench, code {code}
 .include {header}
 .include {netlist}
-.include {root}/cells/hpf_core.spice
 .option method=gear reltol=1e-4 gmin=1e-15
 
 * supply and reference
@@ -66,9 +65,10 @@ wrdata {data} vm(out) vm(insrc)
 .end
 """
 
+# The drawn core is extracted flat, so the splitter alone always comes from its schematic.
 SPLITTER_DECK = """* splitter code currents, IG held at each code's operating voltage
 .include {header}
-.include {netlist}
+.include {root}/cells/hpf_splitter.spice
 .option gmin=1e-15
 
 vdd vdd 0 {{vdd}}
@@ -151,7 +151,7 @@ def code_currents(folder, header, netlist, ig_levels):
         lets.append(f"let code{code}_current = 1e9 * i(vig{code})")
         names.append(f"code{code}_current")
     deck = folder / "splitter_codes.sp"
-    deck.write_text(SPLITTER_DECK.format(header=header, netlist=netlist, copies="\n".join(copies),
+    deck.write_text(SPLITTER_DECK.format(header=header, root=ROOT, copies="\n".join(copies),
                                          lets="\n".join(lets), names=" ".join(names)))
     done, log = run_deck(deck)
     values = printed(done.stdout, log.name, names)

@@ -1,7 +1,6 @@
 * gateloop bench: gate-line loop of the pseudo-resistor, lowest code, highest code and boost
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../cells/hpf_core.spice
 .param vdd=1.2 code4=0 boost=0 bias=0 inject_ig=1 inject_vg=0
 .option method=gear reltol=1e-4 gmin=1e-15
 

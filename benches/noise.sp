@@ -1,7 +1,6 @@
 * noise bench: middle code, output noise 1 Hz to 10 kHz, estimated from .noise
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../cells/hpf_core.spice
 .param vdd=1.2
 .option gmin=1e-15
 

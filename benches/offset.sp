@@ -1,7 +1,6 @@
 * offset bench: middle code, VA against VCM, untrimmed
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ
-.include ../cells/hpf_core.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4 gmin=1e-15
 

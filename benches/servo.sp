@@ -1,7 +1,6 @@
 * servo bench: VCM loop broken between VB and VFB, in run and in both boost states
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../cells/hpf_core.spice
 .param vdd=1.2 boost=0 code4=0 bias=0
 .csparam boost_run={boost}
 .option method=gear reltol=1e-4 gmin=1e-15

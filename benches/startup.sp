@@ -1,7 +1,6 @@
 * startup bench: core at the lowest code, boost held off, EN rising
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../cells/hpf_core.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
 

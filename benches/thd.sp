@@ -1,7 +1,6 @@
 * thd bench: middle code, 100 mVpp at ten times f_c
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../cells/hpf_core.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4 gmin=1e-15
 

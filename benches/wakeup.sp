@@ -4,7 +4,6 @@
 .include sg13g2_stdcell.spice
 .include ../build/seq/hpf_seq.spice
 .include ../cells/hpf_logic.spice
-.include ../cells/hpf_core.spice
 .include ../cells/hpf.spice
 .param vdd=1.2 va_offset=0.2
 .option method=gear abstol=1e-14 trtol=1

@@ -6,9 +6,4 @@ xres   VA VB IG VG VDD VSS VNB EN hpf_pseudores
 xota   VDD VSS VCM VFB GF VP VPC VNB VNBC EN hpf_ota
 xfol   VDD VSS GF VB VNB EN hpf_follower
 
-* wire loads, until extraction
-cwig IG VSS 20f
-cwvg VG VSS 40f
-cwgf GF VSS 20f
-cwvb VB VSS 30f
 .ends hpf_core

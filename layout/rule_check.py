@@ -82,9 +82,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
+    parser.add_argument("--netlist", help="extracted netlist that must define the checked cell")
     arguments = parser.parse_args()
 
     layout, top = read_top(arguments.gds, arguments.cell)
+    if arguments.netlist:
+        # the figure must belong to the circuit that the benches simulate
+        try:
+            text = open(arguments.netlist).read().lower()
+        except OSError as error:
+            fail(f"cannot read {arguments.netlist}: {error}")
+        if f".subckt {top.name.lower()} " not in text:
+            fail(f"{arguments.netlist} does not define {top.name}")
     present = {(info.layer, info.datatype) for info in layout.layer_infos()}
     if not present & set(LAYERS.values()):
         fail(f"{arguments.gds} holds none of the checked layers")
