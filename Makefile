@@ -7,7 +7,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-BENCHES := ac wakeup offset supply pdown servo startup noise thd gateloop
+BENCHES := ac wakeup offset supply pdown pdown_blocks servo startup noise thd gateloop
 
 .PHONY: all seq layout test signoff typical seq-sim mismatch crossings layout-png clean
 

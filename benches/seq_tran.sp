@@ -16,7 +16,7 @@ hpf_logic wake-up sequence at transistor level
 .param vdd=1.2
 
 * Solver
-.option method=gear
+.option method=gear abstol=1e-14 trtol=1
 .option num_threads=1
 
 * Step grid

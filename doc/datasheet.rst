@@ -3,7 +3,7 @@ ranged-cutoff-highpass datasheet
 
 The IP is a first-order AC-coupling high-pass for a duty-cycled ECG and EMG front end
 on IHP SG13G2. The input cap Cin (20 pF cap_cmim, bottom plate on IN) couples IN to the
-output VA. Four series sg13_lv_nmos devices (w=0.15u l=10u) run in weak inversion
+output VA. Four series sg13_lv_nmos devices (w=0.15u l=5u) run in weak inversion
 between VA and the far node VB. Each device conducts I_F = I_code / 76 forward, where
 I_code is the code current and 76 is the finger count of the replica, so the stack's
 small-signal resistance is R = 4 * 76 * U_T / I_code, about 7.8 GOhm at 1 nA and 27 C.
@@ -105,9 +105,10 @@ clock. After READY, BR follows CTRL without a clock.
 Results
 -------
 
-All figures are from the schematic, in the CI run of 2026-12-24 (``signoff run
-signoff/hpf.toml``). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives
-wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
+All figures are from the CI run of CIRUN_DATE (``signoff run signoff/hpf.toml`` in a
+clean clone), with the core (splitter, pseudo-resistor, OTA and follower) drawn and
+simulated from its extracted netlist (C-only). The corners are tt (1.2 V, 27 C), ss_cold
+(ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
 
 .. list-table:: Corner frequency by code (ac bench, 200 fF load)
    :header-rows: 1
@@ -119,28 +120,28 @@ wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - code 3
      - code 4
    * - tt
-     - 1.03 Hz
-     - 2.95 Hz
-     - 7.68 Hz
-     - 22.3 Hz
-     - 56.2 Hz
-   * - ss_cold
      - 0.92 Hz
      - 2.73 Hz
-     - 7.16 Hz
-     - 20.9 Hz
-     - 52.6 Hz
+     - 7.19 Hz
+     - 21.2 Hz
+     - 54.7 Hz
+   * - ss_cold
+     - 0.88 Hz
+     - 2.60 Hz
+     - 6.86 Hz
+     - 20.1 Hz
+     - 51.1 Hz
    * - ff_hot
-     - 4.64 Hz
-     - 7.20 Hz
-     - 14.3 Hz
-     - 37.7 Hz
-     - 92.0 Hz
+     - 1.12 Hz
+     - 3.13 Hz
+     - 8.18 Hz
+     - 24.0 Hz
+     - 61.6 Hz
 
-At ff_hot the lowest codes run fast, because each off branch switch leaks about 0.27 nA
-into the mirror and the replica keeps only 44 mV of V_DS. The same bench prints the
-headroom left above the replica's drain at the highest code: 0.50 V at tt and 0.19 V at
-ss_cold.
+The code currents (from the splitter's netlist in the same bench) are 0.99, 2.98, 7.94,
+23.8 and 63.5 nA at tt and 1.09 to 70.1 nA at ff_hot, and V(IREF) is 299, 499 and 88 mV
+at tt, ss_cold and ff_hot. At tt every code reads 8 to 15 % below its nominal value (code 4
+at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
 
 .. list-table:: Other figures
    :header-rows: 1
@@ -149,49 +150,66 @@ ss_cold.
      - tt
      - ss_cold
      - ff_hot
-   * - wake-up settling, lowest code, from EN
-     - 69.2 us
-     - 67.6 us (+0.2 V), no result (-0.2 V)
-     - no result
-   * - offset, mean plus 3 sigma, 30 samples
-     - 12.7 mV
-     - 12.0 mV
-     - 18.0 mV
+   * - wake-up settling from EN, lowest code, worse of VA set 0.2 V high or low
+     - WK_TT us
+     - 70.17 us
+     - 69.01 us
+   * - offset of VA, mean plus 3 sigma, 30 samples
+     - 5.35 mV
+     - 4.71 mV
+     - 7.17 mV
    * - supply current, highest code after READY
-     - 0.526 uA
+     - 0.533 uA
      -
      -
-   * - power-down current, CLK running
-     - 4.4 nA
-     - 0.36 nA
-     - 101.5 nA
-   * - IREF pin in power-down
-     - 0.166 V
-     - 0.240 V
-     - 0.034 V
-   * - servo phase margin, worst of run and boost
-     - 62.9 deg
-     - 61.8 deg
-     - 67.6 deg
+   * - power-down current, CLK running (logic, core)
+     - 0.66 nA (0.26, 0.40)
+     - 0.09 nA (0.05, 0.05)
+     - 10.77 nA (2.89, 7.88)
+   * - power-down, each core block from its netlist (splitter, pseudo-resistor, OTA, follower)
+     - 0.14, 0.23, 0.04, 0.01 nA
+     - 0.04, 0.02, 0.07, 0.00 nA
+     - 1.51, 5.14, 0.90, 0.41 nA
+   * - servo phase margin, worst of run, BOOST alone and boost
+     - 58.7 deg
+     - 64.3 deg
+     - 61.4 deg
+   * - gate-loop phase margin, worst of lowest code, highest code and boost
+     - 54.1 deg
+     - 58.3 deg
+     - 57.0 deg
    * - start-up, I(VDD) within 5 %
-     - 5.9 us
-     - 13.7 us
-     - 3.7 us
+     - 14.3 us
+     - 25.8 us
+     - 21.1 us
    * - THD at 10 f_c, 100 mVpp, middle code
-     - -36.5 dB
-     - -36.9 dB
-     - -31.7 dB
-   * - output noise, 1 Hz to 10 kHz, estimated from .noise
-     - 25.1 uVrms
-     - 23.4 uVrms
-     - 31.7 uVrms
+     - -37.0 dB
+     - -37.2 dB
+     - -36.3 dB
+   * - output noise, 1 Hz to 10 kHz, from .noise
+     - 20.0 uVrms
+     - 18.3 uVrms
+     - 25.0 uVrms
 
-The THD figure is the second-order term that the stack's exponential law predicts, and
-the THD run shows a baseline shift of 20.0 mV at tt, 20.7 mV at ss_cold and 20.4 mV at
-ff_hot in the same run. The wake-up runs without a result stopped with 'timestep too small' at a
-clock edge.
+THD misses its -40 dB stretch aim: the stack conducts I_F (1 - exp(-(VA - VB)/U_T)),
+which is not odd in VA - VB, and the THD run shows a baseline shift of about 19 mV. The
+Design failures page ("Gate reference for distortion") gives the alternative that was
+built and why it was not kept.
 
 .. image:: ac_response.png
 
 The plot (written by scripts/plot_ac.py from the ac bench's data of the same run) shows
-the five codes at tt into 200 fF.
+the five codes at tt into 200 fF, on the extracted core.
+
+Layout
+------
+
+The core is one drawn cell, hpf_core, 82.2 x 113.36 um (9318 um2). The splitter's unit
+array (reference, feed and the 1, 2, 5, 16 and 40 unit branches, each unit a string of two
+devices with its cascode string) is common-centroid with dummy rows at its edges; the
+replica's 76 fingers sit in rows around the four stack devices, in the same orientation;
+the OTA's input pair and fold sinks are common-centroid. In the same CI run the kit's
+KLayout DRC deck finds no error, LVS matches, and our own rule check finds no LU.b or
+wide-line spacing violation.
+
+.. image:: hpf_core_layout.png

@@ -131,7 +131,10 @@ from ``signoff sim`` runs of each bench on the schematic at tt, ss_cold and ff_h
        cascode cut, the cascode lines and branch cascodes have EN switches. The pdown
        bench gives 10.9 nA at ff_hot (logic 2.9, pseudo-resistor 5.1, splitter 1.5, OTA
        0.9, follower 0.4 nA) and 0.67 nA at tt.
-     - pdown row at every corner; the pdown bench prints each block's current
+     - pdown row at every corner, on the extracted core; the pdown bench prints the
+       logic's and the core's current, and the pdown_blocks bench each core block's
+       current from the blocks' schematics (the extracted core has one VDD): 1.51, 5.14,
+       0.90 and 0.41 nA at ff_hot (signoff sim, 2026-12-25)
    * - D4
      - Three of six wake-up runs stopped with 'timestep too small'.
      - blocked wakeup

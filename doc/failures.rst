@@ -154,3 +154,50 @@ took 376 s with two short runs beside it. A grid of half as many breakpoints sto
 time points a microsecond fall in the stretch where the sequencer counts, and most of
 the time goes into the flip-flops' PSP devices, so the logic, not the core, sets this
 figure. The CI time in the README is the record.
+
+With the core drawn and extracted, each finger of the unit arrays, the replica and the
+OTA's sinks is a device of its own: the extracted core has 675 device instances where
+the schematic, with its ng= devices, has about 95. One supply run at tt then took 1155 s
+and one wake-up run at tt about 19 minutes, each with six other runs sharing the eight
+cores (signoff sim, 2026-12-25). The limit stays unmet and is listed as pending.
+
+Wire loads of the drawn core
+----------------------------
+The schematic carried wire-load estimates of 20 fF on IG, 40 fF on VG, 20 fF on GF and
+30 fF on VB. The extracted core has 138.8 fF on IG, 126 fF on VG and 126.5 fF on VB.
+Most of it lies inside the pseudo-resistor, where the IG and VB rails of each replica
+row run side by side (87 fF) and the gate line runs over grounded poly and the VSS
+strips (97 fF). The signoff sim runs of 2026-12-25 on the extracted core show the cost:
+start-up went from 12.0 to 14.3 us at tt, 18.3 to 25.8 us at ss_cold and 10.6 to 21.1 us
+at ff_hot, against 30 us; the gate loop's margin at the highest code went from 60.4 to
+54.1 deg at tt; the servo's margin with BOOST alone from 59.8 to 58.7 deg at tt. Every
+row still holds, so the drawing stands; a redraw that spaces the IG and VB rails is the
+first thing to try if start-up at ss_cold needs more margin.
+
+Core area over its aim
+----------------------
+The core aims at 0.006 mm2. Drawn, it is 82.2 x 113.36 um, 9318 um2 (signoff run of
+signoff/hpf_core.toml, 2026-12-25). The splitter alone is 67.88 x 86.76 um, because its
+94 unit rows are strings of two l=10u devices with their cascodes, each in a
+common-centroid row with dummies, and it sets the core's height. It stands as an open
+item of the project.
+
+Planted circuit fault after drawing
+-----------------------------------
+The first circuit fault changed only the splitter's netlist (the 40-unit branch with 4
+units). Once the benches simulate the extracted core, a netlist-only change reaches
+only the ac bench's printed code currents, which come from the splitter's netlist, and
+no row. Making the same change in the drawing script broke the assembly, whose wiring follows the
+splitter's drawn height: the ac bench at tt on that copy read 13.2 Hz for all five codes. The fault is now a slip made in the netlist and the drawing
+alike, the select lines of the 2-unit and 5-unit branches swapped. On that copy the
+kit's DRC and LVS still pass, and the ac bench at tt reads 5.42 Hz for code 1 and an
+f_c error of 80.7 % (signoff sim, 2026-12-25).
+
+Sequencer deck at the range crossings
+-------------------------------------
+In the first crossings run (``make crossings``, 2026-12-25) the sequencer's own deck
+stopped with 'timestep too small' on node clk at ss_cold (1.08 V, 0 C) and at ff_hot_low
+(ff, 1.08 V, 70 C). It still had the solver settings of the first whole-circuit decks.
+With abstol=1e-14 and trtol=1, as in the whole-circuit decks (see "Solver stalls at clock
+edges"), both corners ran through in ``signoff sim`` runs of the same day, with every
+window at its cycle count (BOOST 64 cycles, READY at 96).

@@ -19,6 +19,10 @@ LAYER = {name: ly.layer(*pair) for name, pair in LAYER.items()}
 def um(value):
     return int(round(value * 1000))
 
+# via pads, level: the metal below, its pad, the metal above, its pad (um)
+VIA_PADS = {1: ("m1", 0.31, "m2", 0.29), 2: ("m2", 0.29, "m3", 0.29),
+            3: ("m3", 0.29, "m4", 0.38), 4: ("m4", 0.38, "m5", 0.29)}
+
 
 class Block:
     def __init__(self, name):
@@ -37,25 +41,23 @@ class Block:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def via(self, level, x, y):
+        below, low, above, high = VIA_PADS[level]
+        self.square(below, x, y, low)
+        self.square(f"via{level}", x, y, 0.19)
+        self.square(above, x, y, high)
+
     def via1(self, x, y):
-        self.square("m1", x, y, 0.31)
-        self.square("via1", x, y, 0.19)
-        self.square("m2", x, y, 0.29)
+        self.via(1, x, y)
 
     def via2(self, x, y):
-        self.square("m2", x, y, 0.29)
-        self.square("via2", x, y, 0.19)
-        self.square("m3", x, y, 0.29)
+        self.via(2, x, y)
 
     def via3(self, x, y):
-        self.square("m3", x, y, 0.29)
-        self.square("via3", x, y, 0.19)
-        self.square("m4", x, y, 0.38)
+        self.via(3, x, y)
 
     def via4(self, x, y):
-        self.square("m4", x, y, 0.38)
-        self.square("via4", x, y, 0.19)
-        self.square("m5", x, y, 0.29)
+        self.via(4, x, y)
 
     def stack(self, x, y):
         self.via1(x, y)

@@ -3,6 +3,7 @@
 import argparse
 from datetime import date
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -22,10 +23,39 @@ def limits():
     return rows
 
 
+# Benches judged over mismatch samples: the figure, its row's statistic and the sample count.
+SAMPLED = {"offset": ("va_mv", 30)}
+
+
+def sampled_figure(folder, bench, corner, name, count):
+    """Absolute mean plus three sigma of a figure over the mismatch samples' logs, or None."""
+    values = []
+    for index in range(1, count + 1):
+        log = Path(folder, "spec", bench, f"{corner}_sample_{index}", "run.log")
+        found = re.search(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.M) if log.exists() else None
+        if found is None:
+            return None
+        values.append(float(found.group(1)))
+    return abs(statistics.mean(values)) + 3 * statistics.stdev(values)
+
+
 def run(bench, corner, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", f"{out}/{bench}_{corner}"]
+    folder = f"{out}/{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", folder]
+    if bench in SAMPLED:
+        command += ["--samples", str(SAMPLED[bench][1])]
     result = subprocess.run(command, capture_output=True, text=True)
     figures, errors = {}, []
+    if bench in SAMPLED:
+        name, count = SAMPLED[bench]
+        value = sampled_figure(folder, bench, corner, name, count)
+        if value is None:
+            errors.append(f"{name} missing in a sample's log")
+        else:
+            figures[(name, f"mean plus 3 sigma of {count} samples")] = value
+        if result.returncode != 0:
+            errors.append(f"signoff sim exit {result.returncode}: {result.stderr.strip()[-300:]}")
+        return bench, corner, figures, errors, " ".join(command)
     for line in result.stdout.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:

@@ -12,31 +12,38 @@ An AC-coupling high-pass filter for a duty-cycled ECG and EMG patch, at transist
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the CI run of 2026-12-24 (`.ci/run` in a clean clone, which ran `signoff run signoff/hpf.toml` and ended SIGNOFF OPEN). Rows marked (extracted) in the specification are judged here on the schematic until the core has its layout.
+Two runs give the figures. The schematic columns (sch) are from the CI run of 2026-12-25 on commit 60b7b3f, before the core was drawn (`.ci/run` in a clean clone, `signoff run signoff/hpf.toml`). The extracted columns (ext) are from the CI run of CIRUN_DATE (`.ci/run` in a clean clone of this release), where every bench of signoff/hpf.toml simulates the drawn core's extracted netlist (C-only) with the boost switch and the sequencer as schematics. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| f_c ratio, highest to lowest code | at least 50 | 54.6 | 57.3 | 19.8 | misses at ff_hot, pending |
-| middle-code f_c over typical | 0.5 to 2 | 1.00 | 0.93 | 1.86 | met |
-| passband at 10 f_c, worst code, 200 fF | at least -1 dB | -0.17 dB | -0.16 dB | -0.19 dB | met |
-| f_c error against 1, 3, 8, 24, 64 Hz (tt only) | at most 20 % | 12.2 % | | | met |
-| smallest step between codes | at least 1.5 | 2.52 | 2.52 | 1.55 | met |
-| wake-up, lowest code, VA set 200 mV off | at most 100 us | 69.2 us (both offsets) | 67.6 us (+0.2 V), no result (-0.2 V) | no result | ss_cold and ff_hot pending |
-| offset, mean plus 3 sigma, middle code | at most 15 mV | 12.7 mV | 12.0 mV | 18.0 mV | misses at ff_hot, pending |
-| supply at the highest code after READY (tt only) | at most 0.6 uA | 0.526 uA | | | met |
-| power-down, CLK running | at most 20 nA | 4.4 nA | 0.36 nA | 101.5 nA | misses at ff_hot, pending |
-| servo phase margin, run and boost | at least 45 deg | 62.9 deg | 61.8 deg | 67.6 deg | met |
-| start-up, I(VDD) within 5 % | at most 30 us | 5.9 us | 13.7 us | 3.7 us | met |
-| VA at rest against VB, lowest code (project's own row) | at most 2 mV | 0.006 mV | 0.041 mV | 0.46 mV | met |
-| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
-| model f_c against transistors | at most 10 % | | | | not built, pending |
-| sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | | | | not built, pending |
-| THD, 100 mVpp at 10 f_c (stretch) | at most -40 dB | -36.5 dB | -36.9 dB | -31.7 dB | misses (stretch) |
-| output noise 1 Hz to 10 kHz, from .noise (stretch) | at most 60 uVrms | 25.1 uVrms | 23.4 uVrms | 31.7 uVrms | met (stretch) |
+| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Status |
+|---|---|---|---|---|---|---|---|---|
+| f_c ratio, highest to lowest code | at least 50 | 59.3 | 59.3 | 58.4 | 58.4 | 54.5 | 54.8 | met |
+| middle-code f_c over typical | 0.5 to 2 | 1.00 | 1.00 | 0.95 | 0.95 | 1.14 | 1.14 | met |
+| passband at 10 f_c, worst code, 200 fF | at least -1 dB | -0.17 | -0.17 | -0.16 | -0.16 | -0.19 | -0.19 | met |
+| f_c error against 1, 3, 8, 24, 64 Hz (tt only) | at most 20 % | 14.6 | 14.6 | | | | | met |
+| smallest step between codes | at least 1.5 | 2.58 | 2.58 | 2.54 | 2.54 | 2.57 | 2.57 | met |
+| wake-up, lowest code, VA set 200 mV off, worse offset | at most 100 us | 70.35 | WK_TT | 70.46 | 70.17 | 69.11 | 69.01 | met |
+| offset, mean plus 3 sigma, 30 samples, middle code | at most 15 mV | 4.29 | 5.35 | 4.71 | 4.71 | 4.93 | 7.17 | met |
+| supply at the highest code after READY (tt only) | at most 0.6 uA | 0.536 | 0.533 | | | | | met |
+| power-down, CLK running | at most 20 nA | 0.67 | 0.66 | 0.19 | 0.09 | 10.86 | 10.77 | met |
+| servo phase margin, worst of run, BOOST alone, boost | at least 45 deg | 59.8 | 58.7 | 67.1 | 64.3 | 62.4 | 61.4 | met |
+| start-up, I(VDD) within 5 % | at most 30 us | 12.0 | 14.3 | 18.3 | 25.8 | 10.6 | 21.1 | met |
+| VA at rest against VB, lowest code (project row) | at most 2 mV | 0.027 | 0.028 | 0.014 | 0.019 | 1.43 | 1.43 | met |
+| gate-loop phase margin, worst state (project rows) | at least 45 deg | 60.4 | 54.1 | 64.8 | 58.3 | 62.5 | 57.0 | met |
+| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | 0, 0 | | | | | met |
+| model f_c against transistors | at most 10 % | | | | | | | not built, pending |
+| sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | | | | | | | not built, pending |
+| THD, 100 mVpp at 10 f_c (stretch) | at most -40 dB | -37.0 | -37.0 | -37.2 | -37.2 | -36.3 | -36.3 | missed, pending |
+| output noise 1 Hz to 10 kHz, from .noise (stretch) | at most 60 uVrms | 20.0 | 20.0 | 18.2 | 18.3 | 25.0 | 25.0 | met |
 
-The wake-up runs without a result stopped with 'timestep too small' at a clock edge. The whole CI run took 537 s on 8 cores.
+The drawn core alone (`signoff run signoff/hpf_core.toml` in the same CI run): DRC_LINE
 
-Rows that miss at a corner, and parts not built yet, stand in signoff/pending, which CI prints.
+![Drawn core: splitter (left, unit array), OTA and follower (right), pseudo-resistor and replica (bottom)](doc/hpf_core_layout.png)
+
+The picture is written by `make layout-png` from the GDS that `make` builds.
+
+CI_TIME_LINE
+
+What is not met, and what is not built yet, stands in signoff/pending, which CI prints. Range crossings and 200-sample mismatch runs are outside CI (`make crossings`, `make mismatch`); their figures are on the Range crossings and Mismatch pages of doc/.
 
 ## Using it
 
@@ -48,11 +55,11 @@ The tests, as CI runs them (pytest on the measurement code, then `signoff run` o
 
     make test
 
-`make` alone builds the sequencer's gate netlist (Yosys with the kit's cells, then scripts/gates_to_spice.py) into build/. `make seq-sim` runs the sequencer's self-checking bench in Icarus.
+`make` alone builds the sequencer's gate netlist (Yosys with the kit's cells, then scripts/gates_to_spice.py) and the core's layout (KLayout scripts in layout/, which place the kit's PCells and wire them with straight segments) into build/. `make seq-sim` runs the sequencer's self-checking bench in Icarus.
 
 ## Tools
 
-The project needs ngspice with the kit's OSDI models, Yosys, Icarus Verilog, Python 3 with numpy and pytest (matplotlib for scripts/plot_ac.py, which draws the datasheet plot), and the sign-off command `signoff`, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the kit's OSDI models, Yosys, Icarus Verilog, KLayout with its Python module (set PYTHON_EXE to a Python that has it), Magic and Netgen (which `signoff` drives for extraction and LVS), Python 3 with numpy and pytest (matplotlib for scripts/plot_ac.py, which draws the datasheet plot), and the sign-off command `signoff`, which judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -61,7 +68,8 @@ The project needs ngspice with the kit's OSDI models, Yosys, Icarus Verilog, Pyt
 | cells/ | one hand-written SPICE subcircuit a block: hpf_splitter, hpf_pseudores, hpf_ota, hpf_follower, hpf_boost, hpf_core, hpf_logic, hpf |
 | rtl/, tb/ | the sequencer in SystemVerilog and its Icarus bench |
 | flow/, scripts/ | Yosys synthesis script and the gate-netlist-to-SPICE generator |
-| benches/ | ngspice decks and the ac command bench |
+| benches/ | ngspice decks and the ac and pdown_blocks command benches |
 | measure/ | f_c and settling measurement code, tested in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table and design failures |
+| layout/ | the core's drawing scripts (KLayout Python) and our own LU.b and wide-line spacing check |
+| doc/ | datasheet, design review table, design failures, range crossings, mismatch, layout picture |
