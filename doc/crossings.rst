@@ -601,36 +601,25 @@ offset
      - Limit
      - Status
    * - ss_cold
-     - (none)
-     - 
-     - 
-     - RUN FAILED
+     - va_mv (mean plus 3 sigma of 30 samples)
+     - 4.713
+     - at most 15 (tt, ss_cold, ff_hot only)
+     - met
    * - ff_hot_low
-     - (none)
-     - 
-     - 
-     - RUN FAILED
+     - va_mv (mean plus 3 sigma of 30 samples)
+     - 5.07
+     - at most 15 (tt, ss_cold, ff_hot only)
+     - met
    * - ss_bcs
-     - (none)
-     - 
-     - 
-     - RUN FAILED
+     - va_mv (mean plus 3 sigma of 30 samples)
+     - 4.431
+     - at most 15 (tt, ss_cold, ff_hot only)
+     - met
    * - ff_wcs
-     - (none)
-     - 
-     - 
-     - RUN FAILED
-
-Messages from the runs:
-
-- ``ss_cold: SIGNOFF ERROR: the deck of bench offset asks for statistical models, which only a row's samples = N turns on``
-- ``ss_cold: signoff sim exit 2: ``
-- ``ff_hot_low: SIGNOFF ERROR: the deck of bench offset asks for statistical models, which only a row's samples = N turns on``
-- ``ff_hot_low: signoff sim exit 2: ``
-- ``ss_bcs: SIGNOFF ERROR: the deck of bench offset asks for statistical models, which only a row's samples = N turns on``
-- ``ss_bcs: signoff sim exit 2: ``
-- ``ff_wcs: SIGNOFF ERROR: the deck of bench offset asks for statistical models, which only a row's samples = N turns on``
-- ``ff_wcs: signoff sim exit 2: ``
+     - va_mv (mean plus 3 sigma of 30 samples)
+     - 4.303
+     - at most 15 (tt, ss_cold, ff_hot only)
+     - met
 
 startup
 -------
@@ -868,18 +857,248 @@ seq_tran
      - Limit
      - Status
    * - ss_cold
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time
-     - 5.038e-06
+     - boost_rise
+     - 5.012e-07
+     - 
+     - no limit
+   * - ss_cold
+     - boost_fall
+     - 6.45e-05
+     - 
+     - no limit
+   * - ss_cold
+     - bias_rise
+     - 3.25e-05
+     - 
+     - no limit
+   * - ss_cold
+     - bias_fall
+     - 6.45e-05
+     - 
+     - no limit
+   * - ss_cold
+     - ready_rise
+     - 9.65e-05
+     - 
+     - no limit
+   * - ss_cold
+     - boost_cycles
+     - 64
+     - 
+     - no limit
+   * - ss_cold
+     - ready_cycles
+     - 96
+     - 
+     - no limit
+   * - ss_cold
+     - br3_in_boost
+     - 1.08
+     - 
+     - no limit
+   * - ss_cold
+     - br2_in_settle
+     - 1.08
+     - 
+     - no limit
+   * - ss_cold
+     - br3_in_settle
+     - 2.214e-09
+     - 
+     - no limit
+   * - ss_cold
+     - br4_code_step
+     - 5.391e-10
+     - 
+     - no limit
+   * - ss_cold
+     - outputs_low_start
+     - 0.0001326
+     - 
+     - no limit
+   * - ss_cold
+     - outputs_low_end
+     - 0.0002689
+     - 
+     - no limit
+   * - ss_cold
+     - reset_release
+     - 2.24e-08
+     - 
+     - no limit
+   * - ss_cold
+     - vddl_settle
+     - 1.065e-07
+     - 
+     - no limit
+   * - ss_cold
+     - vddl_off
+     - 3.495e-08
+     - 
+     - no limit
+   * - ss_cold
+     - vddl_min
+     - 1.01
+     - 
+     - no limit
+   * - ss_cold
+     - vddl_droop
+     - 0.07042
+     - 
+     - no limit
+   * - ss_cold
+     - vddl_run
+     - 1.079
+     - 
+     - no limit
+   * - ss_cold
+     - header_drop
+     - 0.0009596
+     - 
+     - no limit
+   * - ss_cold
+     - i_run
+     - 2.503e-07
+     - 
+     - no limit
+   * - ss_cold
+     - i_supply_peak
+     - 0.0001116
+     - 
+     - no limit
+   * - ss_cold
+     - i_standby
+     - 2.517e-11
+     - 
+     - no limit
+   * - ss_cold
+     - i_standby_start
+     - 2.205e-11
      - 
      - no limit
    * - ff_hot_low
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time
-     - 6.9e-05
+     - boost_rise
+     - 5.008e-07
+     - 
+     - no limit
+   * - ff_hot_low
+     - boost_fall
+     - 6.45e-05
+     - 
+     - no limit
+   * - ff_hot_low
+     - bias_rise
+     - 3.25e-05
+     - 
+     - no limit
+   * - ff_hot_low
+     - bias_fall
+     - 6.45e-05
+     - 
+     - no limit
+   * - ff_hot_low
+     - ready_rise
+     - 9.65e-05
+     - 
+     - no limit
+   * - ff_hot_low
+     - boost_cycles
+     - 64
+     - 
+     - no limit
+   * - ff_hot_low
+     - ready_cycles
+     - 96
+     - 
+     - no limit
+   * - ff_hot_low
+     - br3_in_boost
+     - 1.079
+     - 
+     - no limit
+   * - ff_hot_low
+     - br2_in_settle
+     - 1.079
+     - 
+     - no limit
+   * - ff_hot_low
+     - br3_in_settle
+     - 2.723e-06
+     - 
+     - no limit
+   * - ff_hot_low
+     - br4_code_step
+     - 3.246e-10
+     - 
+     - no limit
+   * - ff_hot_low
+     - outputs_low_start
+     - 0.0001305
+     - 
+     - no limit
+   * - ff_hot_low
+     - outputs_low_end
+     - 0.0002329
+     - 
+     - no limit
+   * - ff_hot_low
+     - reset_release
+     - 2.491e-08
+     - 
+     - no limit
+   * - ff_hot_low
+     - vddl_settle
+     - 1.133e-07
+     - 
+     - no limit
+   * - ff_hot_low
+     - vddl_off
+     - 2.868e-08
+     - 
+     - no limit
+   * - ff_hot_low
+     - vddl_min
+     - 1.005
+     - 
+     - no limit
+   * - ff_hot_low
+     - vddl_droop
+     - 0.07461
+     - 
+     - no limit
+   * - ff_hot_low
+     - vddl_run
+     - 1.078
+     - 
+     - no limit
+   * - ff_hot_low
+     - header_drop
+     - 0.002067
+     - 
+     - no limit
+   * - ff_hot_low
+     - i_run
+     - 5.432e-07
+     - 
+     - no limit
+   * - ff_hot_low
+     - i_supply_peak
+     - 0.0001708
+     - 
+     - no limit
+   * - ff_hot_low
+     - i_standby
+     - 1.811e-09
+     - 
+     - no limit
+   * - ff_hot_low
+     - i_standby_start
+     - 1.821e-09
      - 
      - no limit
    * - ss_bcs
      - boost_rise
-     - 5.009e-07
+     - 5.01e-07
      - 
      - no limit
    * - ss_bcs
@@ -924,32 +1143,32 @@ seq_tran
      - no limit
    * - ss_bcs
      - br3_in_settle
-     - 6.374e-09
+     - 6.19e-09
      - 
      - no limit
    * - ss_bcs
      - br4_code_step
-     - 4.072e-10
+     - 4.09e-10
      - 
      - no limit
    * - ss_bcs
      - outputs_low_start
-     - 0.0001214
+     - 0.0001228
      - 
      - no limit
    * - ss_bcs
      - outputs_low_end
-     - 0.0002456
+     - 0.0002478
      - 
      - no limit
    * - ss_bcs
      - reset_release
-     - 2.092e-08
+     - 2.086e-08
      - 
      - no limit
    * - ss_bcs
      - vddl_settle
-     - 9.588e-08
+     - 9.886e-08
      - 
      - no limit
    * - ss_bcs
@@ -959,12 +1178,12 @@ seq_tran
      - no limit
    * - ss_bcs
      - vddl_min
-     - 1.12
+     - 1.121
      - 
      - no limit
    * - ss_bcs
      - vddl_droop
-     - 0.0797
+     - 0.07948
      - 
      - no limit
    * - ss_bcs
@@ -974,27 +1193,27 @@ seq_tran
      - no limit
    * - ss_bcs
      - header_drop
-     - 0.0009975
+     - 0.001022
      - 
      - no limit
    * - ss_bcs
      - i_run
-     - 2.786e-07
+     - 2.854e-07
      - 
      - no limit
    * - ss_bcs
      - i_supply_peak
-     - 0.0001535
+     - 0.0001537
      - 
      - no limit
    * - ss_bcs
      - i_standby
-     - 2.837e-11
+     - 6.219e-11
      - 
      - no limit
    * - ss_bcs
      - i_standby_start
-     - 3.79e-11
+     - 6.028e-11
      - 
      - no limit
    * - ff_wcs
@@ -1044,47 +1263,47 @@ seq_tran
      - no limit
    * - ff_wcs
      - br3_in_settle
-     - 4.977e-07
+     - 4.974e-07
      - 
      - no limit
    * - ff_wcs
      - br4_code_step
-     - 2.662e-10
+     - 2.692e-10
      - 
      - no limit
    * - ff_wcs
      - outputs_low_start
-     - 0.0001218
+     - 0.0001189
      - 
      - no limit
    * - ff_wcs
      - outputs_low_end
-     - 0.0002377
+     - 0.0002296
      - 
      - no limit
    * - ff_wcs
      - reset_release
-     - 2.033e-08
+     - 2.035e-08
      - 
      - no limit
    * - ff_wcs
      - vddl_settle
-     - 9.07e-08
+     - 9.366e-08
      - 
      - no limit
    * - ff_wcs
      - vddl_off
-     - 2.341e-08
+     - 2.339e-08
      - 
      - no limit
    * - ff_wcs
      - vddl_min
-     - 1.117
+     - 1.118
      - 
      - no limit
    * - ff_wcs
      - vddl_droop
-     - 0.08305
+     - 0.08205
      - 
      - no limit
    * - ff_wcs
@@ -1094,36 +1313,29 @@ seq_tran
      - no limit
    * - ff_wcs
      - header_drop
-     - 0.001404
+     - 0.00141
      - 
      - no limit
    * - ff_wcs
      - i_run
-     - 4.406e-07
+     - 4.425e-07
      - 
      - no limit
    * - ff_wcs
      - i_supply_peak
-     - 0.000229
+     - 0.0002329
      - 
      - no limit
    * - ff_wcs
      - i_standby
-     - 8.598e-10
+     - 8.607e-10
      - 
      - no limit
    * - ff_wcs
      - i_standby_start
-     - 9.166e-10
+     - 9.126e-10
      - 
      - no limit
-
-Messages from the runs:
-
-- ``ss_cold: timestep = 2.5e-19: trouble with node "clk"``
-- ``ss_cold: run simulation(s) aborted; see build/crossings/seq_tran_ss_cold/spec/seq_tran/ss_cold/run.log``
-- ``ff_hot_low: timestep = 2.5e-19: trouble with node "clk"``
-- ``ff_hot_low: run simulation(s) aborted; see build/crossings/seq_tran_ff_hot_low/spec/seq_tran/ff_hot_low/run.log``
 
 splitter_op
 -----------
@@ -1569,4 +1781,4 @@ gateloop
      - at least 45
      - met
 
-Misses and failed runs in this table: 5.
+Misses and failed runs in this table: 1.

@@ -33,7 +33,7 @@ def samples(bench, name, count, jobs, out):
             missing.append(index)
         else:
             values.append(value)
-    return values, missing, " ".join(command[:9])
+    return values, missing, " ".join(command[:10])
 
 
 def limit_of(row_name):
