@@ -105,7 +105,7 @@ clock. After READY, BR follows CTRL without a clock.
 Results
 -------
 
-All figures are from the CI run of CIRUN_DATE (``signoff run signoff/hpf.toml`` in a
+All figures are from the CI run of 2026-12-25 on commit 5ae4c66 (``signoff run signoff/hpf.toml`` in a
 clean clone), with the core (splitter, pseudo-resistor, OTA and follower) drawn and
 simulated from its extracted netlist (C-only). The corners are tt (1.2 V, 27 C), ss_cold
 (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
@@ -151,7 +151,7 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
      - ss_cold
      - ff_hot
    * - wake-up settling from EN, lowest code, worse of VA set 0.2 V high or low
-     - WK_TT us
+     - 70.20 us
      - 70.17 us
      - 69.01 us
    * - offset of VA, mean plus 3 sigma, 30 samples

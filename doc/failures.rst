@@ -159,7 +159,9 @@ With the core drawn and extracted, each finger of the unit arrays, the replica a
 OTA's sinks is a device of its own: the extracted core has 675 device instances where
 the schematic, with its ng= devices, has about 95. One supply run at tt then took 1155 s
 and one wake-up run at tt about 19 minutes, each with six other runs sharing the eight
-cores (signoff sim, 2026-12-25). The limit stays unmet and is listed as pending.
+cores (signoff sim, 2026-12-25). In the CI run of 2026-12-25 on commit 5ae4c66 the six
+wake-up runs and the supply run took 1015 to 1123 s each, side by side on eight cores, and
+the whole CI run 1388 s. The aim of 5 minutes a run stays unmet and is listed as pending.
 
 Wire loads of the drawn core
 ----------------------------
