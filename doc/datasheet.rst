@@ -166,7 +166,9 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
      - 0.66 nA (0.26, 0.40)
      - 0.09 nA (0.05, 0.05)
      - 10.77 nA (2.89, 7.88)
-   * - power-down, each core block from its netlist (splitter, pseudo-resistor, OTA, follower)
+   * - power-down, each core block from its netlist (splitter, pseudo-resistor, OTA,
+       follower); pdown_blocks bench, signoff sim runs of 2026-12-25, since signoff run
+       skips a bench that no row uses
      - 0.14, 0.23, 0.04, 0.01 nA
      - 0.04, 0.02, 0.07, 0.00 nA
      - 1.51, 5.14, 0.90, 0.41 nA
@@ -192,7 +194,7 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
      - 25.0 uVrms
 
 THD misses its -40 dB stretch aim: the stack conducts I_F (1 - exp(-(VA - VB)/U_T)),
-which is not odd in VA - VB, and the THD run shows a baseline shift of about 19 mV. The
+which is not odd in VA - VB, and the THD runs show a baseline shift of 18.1 to 20.4 mV. The
 Design failures page ("Gate reference for distortion") gives the alternative that was
 built and why it was not kept.
 

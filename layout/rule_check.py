@@ -68,8 +68,7 @@ def wide_spacing(regions, dbu):
             continue
 
         # Shielding is off because with it the wide copy of a line hides the pair
-        # when both lines are wide, which is why the kit's deck misses such pairs
-        # (IHP-Open-PDK issue 1222). They come back twice, so markers are merged.
+        # when both lines are wide. Pairs then come back twice, so markers are merged.
         pairs = metal.separation_check(wide, round(space / dbu), False, db.Region.Projection,
                                        None, round(run / dbu) + 1, None, False)
         markers = pairs.polygons().merged()
