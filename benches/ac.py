@@ -139,7 +139,7 @@ def simulate(folder, tag, header, netlist, code, vdd):
     return fc, passband, prints
 
 
-def code_currents(folder, header, netlist, ig_levels):
+def code_currents(folder, header, ig_levels):
     """Mirror current into IG for each code, in nA, with IG held by a source."""
     copies, lets, names = [], [], []
     for code, level in enumerate(ig_levels):
@@ -171,7 +171,7 @@ def main():
     typical = folder / "header_typical.spice"
     typical.write_text(typical_header(header_path.read_text()))
     fc_mid_typ, _, _ = simulate(folder, "typical", typical, netlist, MIDDLE, 1.2)
-    currents = code_currents(folder, header_path, netlist, [prints[code]["ig_level"] for code in range(5)])
+    currents = code_currents(folder, header_path, [prints[code]["ig_level"] for code in range(5)])
 
     for code in range(5):
         print(f"fc_code{code}_hz = {fc[code]:.6g}")

@@ -57,3 +57,25 @@ def test_unknown_cell(layouts):
     result = run("layout/rule_check.py", layouts / "clean.gds", "no_such_cell")
     assert result.returncode != 0
     assert "no cell no_such_cell" in result.stderr
+
+
+def test_missing_netlist(layouts, tmp_path):
+    result = run("layout/rule_check.py", layouts / "clean.gds", "--netlist", tmp_path / "none.spice")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_netlist_of_another_cell(layouts, tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other_cell a b\n.ends\n")
+    result = run("layout/rule_check.py", layouts / "clean.gds", "--netlist", netlist)
+    assert result.returncode != 0
+    assert "does not define" in result.stderr
+
+
+def test_netlist_of_the_cell(layouts, tmp_path):
+    netlist = tmp_path / "clean.spice"
+    netlist.write_text("* extracted\n.SUBCKT clean VDD VSS\n.ends\n")
+    result = run("layout/rule_check.py", layouts / "clean.gds", "clean", "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "rule_violations = 0"
