@@ -41,7 +41,7 @@ The drawn core alone (`signoff run signoff/hpf_core.toml` in the same CI run): t
 
 The picture is written by `make layout-png` from the GDS that `make` builds.
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, the run above) took 1388 s, 23.1 minutes. The last CI run, on commit 6a473e8 of 2026-12-25 (a comment and documentation change after it), took 1431 s and gave the same figures in every row of the table. Each whole-circuit transient (six wake-up runs and one supply run, side by side) took 1015 to 1123 s in it, against the project's aim of 5 minutes a run, which stays pending.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, the run above) took 1388 s, 23.1 minutes. Two later CI runs of 2026-12-25, after comment, test and documentation changes, gave the same figures in every row of the table: 1431 s on commit 6a473e8 and, the last, 1346 s on commit b3a6457. Each whole-circuit transient (six wake-up runs and one supply run, side by side) took 1015 to 1123 s in it, against the project's aim of 5 minutes a run, which stays pending.
 
 Mismatch at tt, 200 samples on the extracted core (`make mismatch`, 2026-12-25): offset mean plus 3 sigma 5.53 mV, worst 8.34 mV, all 200 within 15 mV; middle-code f_c mean 7.04 Hz, sigma 8.3 %, 170 of 200 within 20 % of 8 Hz.
 
