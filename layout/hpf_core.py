@@ -14,7 +14,7 @@ top = layout.create_cell("hpf_core")
 M1, M1PIN, VIA1 = layout.layer(8, 0), layout.layer(8, 2), layout.layer(19, 0)
 M2, M2PIN, VIA2 = layout.layer(10, 0), layout.layer(10, 2), layout.layer(29, 0)
 M3, M3PIN, VIA3 = layout.layer(30, 0), layout.layer(30, 2), layout.layer(49, 0)
-M4, TEXT = layout.layer(50, 0), layout.layer(63, 0)
+M4, NWELL, TEXT = layout.layer(50, 0), layout.layer(31, 0), layout.layer(63, 0)
 METAL = [None, M1, M2, M3, M4]
 VIA = [None, VIA1, VIA2, VIA3]
 WIRE = 0.22
@@ -79,6 +79,7 @@ _, res_ports = place("hpf_pseudores", pya.DTrans(pya.DTrans.M90, 72.01, 0))
 split, split_ports = place("hpf_splitter", pya.DTrans(pya.DVector(0, SPLIT_Y)))
 _, ota_ports = place("hpf_ota", pya.DTrans(pya.DTrans.M45, OTA_X, OTA_Y))
 _, follower_ports = place("hpf_follower", pya.DTrans(pya.DTrans.R90, RIGHT, FOLLOWER_Y))
+SPLIT_TOP = SPLIT_Y + split.dbbox().top
 
 
 def stub_x(layer, net, left):
@@ -116,9 +117,15 @@ band = (OTA_TOP + 0.9, OTA_TOP + 1.3)
 box(M1, FOLLOWER_X + 0.3, band[0], OTA_X + 29.6, band[1])
 box(M1, OTA_X + 28.6, OTA_TOP - 0.5, OTA_X + 29.6, band[1])
 box(M1, FOLLOWER_X + 0.3, band[0], FOLLOWER_X + 1.3, FOLLOWER_Y + 0.5)
-box(M1, FOLLOWER_X + 0.3, FOLLOWER_Y + 18.0, FOLLOWER_X + 1.3, SPLIT_Y + 86.76)
+box(M1, FOLLOWER_X + 0.3, FOLLOWER_Y + 18.0, FOLLOWER_X + 1.3, SPLIT_TOP)
 for layer in (M1, M2):
-    box(layer, 67.5, SPLIT_Y + 85.76, FOLLOWER_X + 1.3, SPLIT_Y + 86.76)
+    box(layer, 67.5, SPLIT_TOP - 1.0, FOLLOWER_X + 1.3, SPLIT_TOP)
+
+# The splitter's PMOS well ends 0.42 um short of the follower's, both on VDD. We join
+# them and fill the corner above the follower, so that the buried layer the deck
+# derives from the joined well has no notch against the follower's tap.
+well = split.dbbox_per_layer(NWELL)
+box(NWELL, well.right, SPLIT_Y + well.bottom, FOLLOWER_X + 4.0, SPLIT_TOP)
 
 
 # OTA bias ports on its top edge, each from Metal1 or Metal2 up to its zone line
@@ -166,7 +173,11 @@ stack(en_res, SOUTH[0], 2, 3)
 vline(M3, en_res, 24.3, SOUTH[0], 0.3)
 
 # VNB to the follower, the pseudo-resistor and under the OTA
-vnb_x = stub_x(M2, "VNB", 50.3)
+# The splitter's VNB stubs all lie over the array, so we run its track on to a riser
+# between the array and the OTA.
+vnb_x = 50.51
+hline(M3, stub_x(M2, "VNB", 0), vnb_x, track("VNB"))
+box(VIA2, vnb_x - 0.095, track("VNB") - 0.095, vnb_x + 0.095, track("VNB") + 0.095)
 vline(M2, vnb_x, UNDER, track("VNB"))
 stack(vnb_x, ZONE["VNB"], 2, 3)
 vnb_follower = follower_ports["VNB"].x
@@ -234,7 +245,7 @@ for net, x in (("VA", res_ports["VA"].x), ("VB", vb_res), ("VG", res_ports["VG"]
     label(net, M3PIN, x, 0.3)
 label("VCM", M2PIN, RIGHT - 0.2, SOUTH[1])
 label("VSS", M1PIN, 76.0, 0.45)
-label("VDD", M2PIN, 68.5, SPLIT_Y + 86.26)
+label("VDD", M2PIN, 68.5, SPLIT_TOP - 0.5)
 box(M3, 20.0, track("VN") - 0.11, 20.6, track("VN") + 0.11)
 label("VN", M3PIN, 20.3, track("VN"))
 label("IG", M3PIN, 8.0, SOUTH[0])

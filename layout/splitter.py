@@ -1,5 +1,7 @@
 # hpf_splitter layout: klayout -zz -r layout/splitter.py
+import math
 import os
+
 import pya
 
 layout = pya.Layout()
@@ -214,27 +216,43 @@ box(M1, ARRAY_LEFT + 0.25, DUMMY_LOW, 0.23, DUMMY_HIGH + 0.3)
 box(M1, MIDDLE_TIE + 0.1, DUMMY_LOW, MIDDLE_TIE + 0.68, DUMMY_HIGH + 0.3)
 box(M1, RIGHT_TIE + 0.1, DUMMY_LOW, RIGHT_TIE + 0.68, DUMMY_HIGH + 0.3)
 
-# array tracks: inner nodes stay in the array, the others run up to the channel
+# array tracks: every column spans its rows and the gate straps, and the outer nodes also
+# reach the channel
+columns = []
 for (node, column), (low, high) in spans.items():
     x = track_x(node, column)
     net = branch_nets(branches[column])[node]
-    if node in (1, 4):
-        box(M2, x - WIRE / 2, low + 0.005, x + WIRE / 2, max(high + 0.295, low + 0.7))
-    else:
+    top_y = max(high + 0.295, low + 0.7)
+    if column == 0 and node in (2, 5):
+        top_y = LAST + 0.735
+    box(M2, x - WIRE / 2, low + 0.005, x + WIRE / 2, top_y)
+    columns.append((x, top_y, net, node))
+    if node not in (1, 4):
         stubs.append((net, x, low + 0.15, M2, 1))
-for x in (ARRAY_LEFT + 0.55, MIDDLE_TIE + 0.39):
+for x in (ARRAY_LEFT + 0.55,):
     via1(x, DUMMY_HIGH + 1.5)
     stubs.append(("VSS", x, DUMMY_HIGH + 1.5, M2, 1))
 
-# channel
+# channel over the array
 CHANNEL_NETS = ["VN", "IREF", "EN", "BR1", "BR2", "BR3", "BR4", "IG", "VP", "VPC", "VNB", "VNBC",
                 "NS", "DUMP", "npc", "a1", "a2", "VSS", "VDD"]
 for branch in branches[1:]:
     nets = branch_nets(branch)
     CHANNEL_NETS += [nets[2], nets[3], nets[5]]
-CHANNEL_BOTTOM = ARRAY_TOP + 0.6
-track_y = {net: CHANNEL_BOTTOM + 0.3 + i * PITCH for i, net in enumerate(CHANNEL_NETS)}
-CHANNEL_TOP = CHANNEL_BOTTOM + 0.6 + (len(CHANNEL_NETS) - 1) * PITCH
+
+# Tracks of nets with stubs right of the array run above the core's OTA bias lines, which
+# come up to 51.3 um on that side. The other tracks stack down over the array. The lower
+# wide tracks carry nets whose stubs from the NMOS row fall between the array's column
+# groups, and the upper ones lie above the columns' ends.
+WIDE_NETS = ["VNBC", "VNB", "DUMP", "VPC", "BR2", "BR3", "BR4", "s5",
+             "s16", "s40", "BR1", "s2", "VP", "npc", "VSS", "EN"]
+WIDE_FLOOR = 51.8
+narrow = [net for net in CHANNEL_NETS if net not in WIDE_NETS]
+track_y = {net: WIDE_FLOOR + i * PITCH for i, net in enumerate(WIDE_NETS)}
+track_y.update({net: WIDE_FLOOR - (len(narrow) - i) * PITCH for i, net in enumerate(narrow)})
+CHANNEL_BOTTOM = min(track_y.values()) - 0.3
+CHANNEL_TOP = max(track_y.values()) + 0.3
+NARROW_REACH = ARRAY_RIGHT - 0.2
 PORTS = ["IREF", "EN", "BR1", "BR2", "BR3", "BR4", "IG", "VN", "VP", "VPC", "VNB", "VNBC"]
 
 
@@ -289,24 +307,24 @@ def string(kind, w, l, x, y, pads, gates, rail=None, rail_y=None, inner=()):
     return points, width
 
 
-def fits(xs, forbidden):
-    return all(abs(x - f) >= 0.45 for x in xs for f in forbidden)
+def fits(points, forbidden):
+    return all(abs(x - f) >= 0.45 or track_y[net] - 0.3 >= top for net, x, _ in points for f, top in forbidden)
 
 
 def fill_row(items, x_start, y, forbidden, connect, gap=1.0):
-    """Place items left to right, moving each one on until its stubs clear the forbidden x."""
+    """Place items left to right, moving each one on until its stubs clear the forbidden ones."""
     x = x_start
     placed = []
     for item in items:
         while True:
             trial = item["probe"](x)
-            if fits([p[1] for p in trial], forbidden):
+            if fits(trial, forbidden):
                 break
             x += 0.1
         points, width = item["draw"](x, y)
         for net, px, py in points:
             connect(net, px, py)
-            placed.append(px)
+            placed.append((px, math.inf))
         x += width + gap
     return x, placed
 
@@ -320,7 +338,7 @@ def string_item(kind, w, l, pads, gates, **options):
         pad_left, pad_right = geometry["pad"]
         middle = (pad_left + pad_right) / 2
         pitch = geometry["pitch"]
-        xs = [("g", x + sum(geometry["gate"]) / 2, 0)]
+        xs = [(gates[0], x + sum(geometry["gate"]) / 2, 0)]
         for i, net in enumerate(pads):
             if net == options.get("rail") or net in options.get("inner", ()):
                 continue
@@ -356,8 +374,8 @@ def tap_item(kind, net):
 item_rail = [0.0]
 
 
-# small NMOS devices, above the channel
-NMOS_Y = CHANNEL_TOP + 1.4
+# small NMOS devices, above the array and channel
+NMOS_Y = max(ARRAY_TOP, CHANNEL_TOP) + 1.4
 
 
 def nmos_connect(net, x, y):
@@ -365,7 +383,9 @@ def nmos_connect(net, x, y):
     stubs.append((net, x, y, M2, -1))
 
 
-forbidden = [s[1] for s in stubs if s[3] == M2]
+# A stub keeps clear of every array column that reaches above its track.
+forbidden = [(x, top if node in (1, 4) else max(top, track_y[net] + 0.145)) for x, top, net, node in columns]
+forbidden += [(s[1], max(s[2], track_y[s[0]]) + 0.3) for s in stubs if s[3] == M2 and s[0] == "VSS"]
 nmos_items = [tap_item("ptap1", "VSS")]
 for branch in ["1", "2", "5", "16", "40", "feed"]:
     nets = branch_nets(branch)
@@ -454,6 +474,7 @@ def draw_stubs():
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
     for net, (low, high) in reach.items():
+        assert net in WIDE_NETS or high + 0.31 <= NARROW_REACH, (net, high)
         if net in PORTS:
             low = LEFT
         ty = track_y[net]
