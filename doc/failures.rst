@@ -178,11 +178,34 @@ first thing to try if start-up at ss_cold needs more margin.
 
 Core area over its aim
 ----------------------
-The core aims at 0.006 mm2. Drawn, it is 82.2 x 113.36 um, 9318 um2 (signoff run of
-signoff/hpf_core.toml, 2026-12-25). The splitter alone is 67.88 x 86.76 um, because its
-94 unit rows are strings of two l=10u devices with their cascodes, each in a
-common-centroid row with dummies, and it sets the core's height. It stands as an open
-item of the project.
+The core aims at 0.006 mm2. As first drawn it was 82.2 x 113.36 um, 9318 um2 (signoff
+run of signoff/hpf_core.toml, 2026-12-25). The splitter alone was 67.88 x 86.76 um,
+because its 94 unit rows are strings of two l=10u devices with their cascodes, each in a
+common-centroid row with dummies, and a channel for the select lines ran above them.
+
+In a second attempt we moved the splitter's select and branch tracks out of the channel
+above the unit array and onto Metal3 over the array's top rows. Nets that leave the
+array on the right take the upper tracks, above the OTA's bias lines, and the NMOS row's
+stubs keep clear of the array's Metal2 columns. The splitter shrank to 71.0 um in height
+and the core to 82.2 x 97.6 um, 8023 um2 (signoff run of signoff/hpf_core.toml, 2026-12-25),
+with DRC, LVS and our rule check clean. On the extracted core at tt the ac figures held
+(fc_ratio 59.3, f_c error 14.6 %, fc_steps 2.58) and the core started up in 10.5 us
+(signoff sim, 2026-12-25). This drawing is the one we keep.
+
+The third attempt halved the unit array's gate area on the schematic, each unit and
+cascode string as one l=10u device instead of two in series. At tt and ss_cold the ac
+figures barely moved, and thirty mismatch samples at tt gave a middle-code f_c sigma of
+8.8 % against 7.7 % for the unchanged schematic. Both runs used the same seeds, but the
+variant has fewer devices, so the draws do not pair, and at 30 samples the two sigmas
+are within each other's spread. At ff and 70 C, though,
+V(IREF) fell from 88 mV to 53 mV, the lowest code's current rose from 1.09 nA to 1.31 nA
+and the codes' f_c error from nominal reached 32 % at ff_hot, against 13 % with the
+strings of two (signoff sim, 2026-12-25, schematic core). That error is a row at tt only,
+so no row failed, but the f_c error at ff_hot more than doubles. We keep the
+strings of two. Drawn, the change would have freed about 1200 um2 of
+array (two 10.44 um device pitches on each of the array's 57.42 um of rows), and the
+pseudo-resistor's 72 um width would still hold the core near 7000 um2. The 0.006 mm2 aim
+stays open, with the unit strings' area set by leakage at ff and 70 C.
 
 Planted circuit fault after drawing
 -----------------------------------
