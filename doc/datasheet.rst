@@ -195,8 +195,8 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
 
 THD misses its -40 dB stretch aim: the stack conducts I_F (1 - exp(-(VA - VB)/U_T)),
 which is not odd in VA - VB, and the THD runs show a baseline shift of 18.1 to 20.4 mV. The
-Design failures page ("Gate reference for distortion") gives the alternative that was
-built and why it was not kept.
+Design failures page ("Gate reference for distortion") gives the two middle-node buffers
+that were built and measured, and why neither was kept.
 
 .. image:: ac_response.png
 

@@ -52,8 +52,9 @@ in this project. Where the circuit moved away from the plan, the Design failures
      - With the gate line referred to VB the stack's current is
        I_F (1 - exp(-(VA - VB)/U_T)), giving about -36 dB of second harmonic at 100 mVpp.
      - misses the THD stretch row
-     - The figure is measured first. Referring the gate line to the stack's middle node
-       is decided on that measurement before the core is drawn.
+     - The figure is measured first. Two buffers that copy the stack's middle node onto
+       the replica's source were built and measured on the schematic, and VB was kept
+       (Design failures, "Gate reference for distortion").
      - thd stretch row and ``baseline_shift_mv``
    * - R7
      - A replica sized by W/L does not give K = 76, because the narrow-width terms move

@@ -139,8 +139,24 @@ rows still held at the three corners. Its own loop had only about 45 deg at the 
 code, and its offset moves f_c by about 4% a millivolt. Thirty mismatch samples of the
 ac bench at tt gave a middle-code f_c sigma of 0.89 Hz (11.1%) with the buffer against
 0.56 Hz (6.9%) without it. We keep VB as the reference, because the corner frequency
-is a binding figure and THD is a stretch row. A buffer with a much larger input pair is
-the next thing to try.
+is a binding figure and THD is a stretch row.
+
+The third attempt was a buffer with a much larger input pair, sized from the kit's A_VT
+(2.2 mV um for the lv PMOS) for about 0.5 mV of offset sigma. A PMOS pair that large
+leaks gate current into the stack's middle node, and about 1 pA there moved VA by 4 mV at
+the lowest code, so we used one narrow l=10u device a side (50 um2) on a 2.5 nA tail.
+With the pair's well on the tail the buffer's own loop had only 6 deg at the lowest code,
+because the well capacitance dragged the middle node along, and a quiet copy of the tail
+now biases the well. The thd bench gave -55.5, -55.0 and -56.1 dB at tt, ss_cold and
+ff_hot, the buffer's loop had at least 57 deg, and every ac row held at the three
+corners (signoff sim, 2026-12-25, schematic core). Thirty mismatch samples of the ac
+bench at tt gave a middle-code f_c sigma of 8.1 % against 7.7 % without the buffer, and 5
+of the 30 put VA more than 2 mV off VB. The replica's current now flows to VSS instead
+of into VB, so an operating point at the highest code draws 89 nA more, which would put
+the supply near 0.62 uA against 0.6 uA. The gateloop bench at ss_cold gave no boost
+figures, because its operating point did not solve in either boost state. We keep VB as
+the reference. The THD row needs a gate reference whose current returns to VB and whose
+input draws no gate current, which none of the three attempts found.
 
 Whole-circuit run time
 ----------------------
