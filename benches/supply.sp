@@ -41,6 +41,11 @@ rgrid grid 0 1g
 .tran 200n 125u
 
 .control
+* The operating point needs ngspice's transient fallback here. In its default 10 us the
+* 10 nA reference cannot charge IREF (the cascode gates and 1 pF), and at ss_cold the
+* splitter then woke from a wrong state and left VB undriven through boost. 1 ms lets
+* the reference settle as it does in power-down.
+optran 1 1 1 1u 1m 0
 run
 meas tran ready_s when v(ready)=0.6 rise=1
 meas tran idd_avg avg i(vdd) from=110u to=125u
