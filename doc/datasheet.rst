@@ -105,7 +105,7 @@ clock. After READY, BR follows CTRL without a clock.
 Results
 -------
 
-All figures are from the CI run of 2026-12-25 on commit 5ae4c66 (``signoff run signoff/hpf.toml`` in a
+All figures are from the CI run of 2026-12-25 on commit 1a3fcd1 (``signoff run signoff/hpf.toml`` in a
 clean clone), with the core (splitter, pseudo-resistor, OTA and follower) drawn and
 simulated from its extracted netlist (C-only). The corners are tt (1.2 V, 27 C), ss_cold
 (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
@@ -151,19 +151,19 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
      - ss_cold
      - ff_hot
    * - wake-up settling from EN, lowest code, worse of VA set 0.2 V high or low
-     - 70.20 us
-     - 70.17 us
-     - 69.01 us
+     - 70.52 us
+     - 70.64 us
+     - 69.27 us
    * - offset of VA, mean plus 3 sigma, 30 samples
-     - 5.35 mV
-     - 4.71 mV
-     - 7.17 mV
+     - 4.82 mV
+     - 4.53 mV
+     - 6.01 mV
    * - supply current, highest code after READY
      - 0.533 uA
      -
      -
    * - power-down current, CLK running (logic, core)
-     - 0.66 nA (0.26, 0.40)
+     - 0.67 nA (0.27, 0.40)
      - 0.09 nA (0.05, 0.05)
      - 10.77 nA (2.89, 7.88)
    * - power-down, each core block from its netlist (splitter, pseudo-resistor, OTA,
@@ -174,16 +174,16 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
      - 1.51, 5.14, 0.90, 0.41 nA
    * - servo phase margin, worst of run, BOOST alone and boost
      - 58.7 deg
-     - 64.3 deg
+     - 64.6 deg
      - 61.4 deg
    * - gate-loop phase margin, worst of lowest code, highest code and boost
-     - 54.1 deg
-     - 58.3 deg
-     - 57.0 deg
+     - 54.5 deg
+     - 59.0 deg
+     - 57.3 deg
    * - start-up, I(VDD) within 5 %
-     - 14.3 us
-     - 25.8 us
-     - 21.1 us
+     - 13.6 us
+     - 24.9 us
+     - 18.4 us
    * - THD at 10 f_c, 100 mVpp, middle code
      - -37.0 dB
      - -37.2 dB
@@ -206,11 +206,12 @@ the five codes at tt into 200 fF, on the extracted core.
 Layout
 ------
 
-The core is one drawn cell, hpf_core, 82.2 x 113.36 um (9318 um2). The splitter's unit
+The core is one drawn cell, hpf_core, 82.2 x 97.6 um (8023 um2). The splitter's unit
 array (reference, feed and the 1, 2, 5, 16 and 40 unit branches, each unit a string of two
 devices with its cascode string) is common-centroid with dummy rows at its edges; the
 replica's 76 fingers sit in rows around the four stack devices, in the same orientation;
-the OTA's input pair and fold sinks are common-centroid. In the same CI run the kit's
+the OTA's input pair and fold sinks are common-centroid. The select and branch lines run
+on Metal3 over the top rows of the unit array. In the same CI run the kit's
 KLayout DRC deck finds no error, LVS matches, and our own rule check finds no LU.b or
 wide-line spacing violation.
 

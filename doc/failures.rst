@@ -177,7 +177,9 @@ the schematic, with its ng= devices, has about 95. One supply run at tt then too
 and one wake-up run at tt about 19 minutes, each with six other runs sharing the eight
 cores (signoff sim, 2026-12-25). In the CI run of 2026-12-25 on commit 5ae4c66 the six
 wake-up runs and the supply run took 1015 to 1123 s each, side by side on eight cores, and
-the whole CI run 1388 s. The aim of 5 minutes a run stays unmet and is listed as pending.
+the whole CI run 1388 s. With the 1 ms transient operating point (see "Reference not
+settled at wake-up") the CI run of 2026-12-25 on commit 1a3fcd1 took 1126 to 1204 s a run
+and 1534 s in all. The aim of 5 minutes a run stays unmet and is listed as pending.
 
 Wire loads of the drawn core
 ----------------------------
@@ -242,3 +244,21 @@ stopped with 'timestep too small' on node clk at ss_cold (1.08 V, 0 C) and at ff
 With abstol=1e-14 and trtol=1, as in the whole-circuit decks (see "Solver stalls at clock
 edges"), both corners ran through in ``signoff sim`` runs of the same day, with every
 window at its cycle count (BOOST 64 cycles, READY at 96).
+
+Reference not settled at wake-up
+--------------------------------
+After the select tracks moved over the unit array, the CI run of 2026-12-25 on commit
+c2f2d08 gave no wake-up figure at ss_cold. VA never settled at either offset, because VB
+simply followed VA through the boost switch until BOOST_BIAS. Rerun with VN, VP and VNB
+written out, the same deck showed VN at 15 mV in power-down instead of 0.235 V, VP stuck
+at the supply after EN, and VN climbing about 3 mV a microsecond, so the servo had no
+bias for most of the boost window. The first drawing's extracted core, run the same way,
+woke normally. An operating point of the core alone gave the same node voltages for
+both drawings to eight digits, so the circuits agree and the start state did not. The
+whole-circuit decks reach their operating point only through ngspice's transient
+fallback, whose default 10 us is far too short for the 10 nA reference to charge IREF's
+gates, and where it ends up depends on the solver's path. The wake-up and supply decks
+now run that fallback for 1 ms, and a 30 us rerun at ss_cold then started from VN at
+0.234 V with VNB and the follower gate rising within 5 us of EN (signoff sim,
+2026-12-25). In the CI run of 2026-12-25 on commit 1a3fcd1 the worse wake-up at ss_cold
+settled in 70.64 us.
