@@ -136,7 +136,7 @@ simulated from its extracted netlist (C-only). The corners are tt (1.2 V, 27 C),
      - 3.13 Hz
      - 8.18 Hz
      - 24.0 Hz
-     - 61.6 Hz
+     - 61.5 Hz
 
 The code currents (from the splitter's netlist in the same bench) are 0.99, 2.98, 7.94,
 23.8 and 63.5 nA at tt and 1.09 to 70.1 nA at ff_hot, and V(IREF) is 299, 499 and 88 mV
@@ -190,7 +190,7 @@ at 54.7 Hz is the worst, 14.6 %); the f_c error budget is not written yet.
      - -36.3 dB
    * - output noise, 1 Hz to 10 kHz, from .noise
      - 20.0 uVrms
-     - 18.3 uVrms
+     - 18.2 uVrms
      - 25.0 uVrms
 
 THD misses its -40 dB stretch aim: the stack conducts I_F (1 - exp(-(VA - VB)/U_T)),

@@ -33,7 +33,7 @@ Two runs give the figures. The schematic columns (sch) are from the CI run of 20
 | model f_c against transistors | at most 10 % | | | | | | | not built, pending |
 | sequencer flow: violations, setup and hold slack | 0, 0 ns, 0 ns | | | | | | | not built, pending |
 | THD, 100 mVpp at 10 f_c (stretch) | at most -40 dB | -37.0 | -37.0 | -37.2 | -37.2 | -36.3 | -36.3 | missed, pending |
-| output noise 1 Hz to 10 kHz, from .noise (stretch) | at most 60 uVrms | 20.0 | 20.0 | 18.2 | 18.3 | 25.0 | 25.0 | met |
+| output noise 1 Hz to 10 kHz, from .noise (stretch) | at most 60 uVrms | 20.0 | 20.0 | 18.2 | 18.2 | 25.0 | 25.0 | met |
 
 The drawn core alone (`signoff run signoff/hpf_core.toml` in the same CI run): the kit's KLayout DRC deck finds no error, LVS matches (93 devices and 13 ports), the extraction is C-only, our own LU.b and wide-line spacing check finds 0 violations, and the core alone starts up (supply current within 5 % and VB within 15 mV of VCM) in 10.5 us at tt, 19.7 us at ss_cold and 17.9 us at ff_hot, against 30 us. It is 82.2 x 97.6 um, 8023 um2, over the core's 0.006 mm2 aim (pending, three attempts on the Design failures page). That run ends SIGNOFF PASS; the run of signoff/hpf.toml ends SIGNOFF OPEN, with only the model and flow rows failing, both on the pending list. In the same CI run both planted faults are caught: the select lines of the 2-unit and 5-unit branches swapped in netlist and drawing (f_c error row) and a substrate-tie column dropped from the drawing (our rule check).
 
