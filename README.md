@@ -41,7 +41,7 @@ The drawn core alone (`signoff run signoff/hpf_core.toml` in the same CI run): t
 
 The picture is written by `make layout-png` from the GDS that `make` builds.
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, the run above) took 1534 s, 25.6 minutes. The last CI run of 2026-12-25, on commit 77ae15b after two figures of this page and the datasheet were rounded again, gave the same figures in every row and took 1681 s, with 1195 to 1298 s for each whole-circuit run. Each whole-circuit transient (six wake-up runs and one supply run, side by side) took 1126 to 1204 s in it, against the project's aim of 5 minutes a run, which stays pending.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, the run above) took 1534 s, 25.6 minutes, and each whole-circuit transient in it (six wake-up runs and one supply run, side by side) took 1126 to 1204 s, against the project's aim of 5 minutes a run, which stays pending. The last CI run of 2026-12-25, on commit 77ae15b after two figures of this page and the datasheet were rounded again, gave the same figures in every row and took 1681 s, with 1195 to 1298 s for each whole-circuit run.
 
 Mismatch at tt, 200 samples on the extracted core as first drawn, before the select tracks moved over the unit array (`make mismatch`, 2026-12-25, commit 5ae4c66): offset mean plus 3 sigma 5.53 mV, worst 8.34 mV, all 200 within 15 mV; middle-code f_c mean 7.04 Hz, sigma 8.3 %, 170 of 200 within 20 % of 8 Hz.
 
