@@ -249,16 +249,16 @@ Reference not settled at wake-up
 --------------------------------
 After the select tracks moved over the unit array, the CI run of 2026-12-25 on commit
 c2f2d08 gave no wake-up figure at ss_cold. VA never settled at either offset, because VB
-simply followed VA through the boost switch until BOOST_BIAS. Rerun with VN, VP and VNB
-written out, the same deck showed VN at 15 mV in power-down instead of 0.235 V, VP stuck
-at the supply after EN, and VN climbing about 3 mV a microsecond, so the servo had no
-bias for most of the boost window. The first drawing's extracted core, run the same way,
-woke normally. An operating point of the core alone gave the same node voltages for
-both drawings to eight digits, so the circuits agree and the start state did not. The
-whole-circuit decks reach their operating point only through ngspice's transient
-fallback, whose default 10 us is far too short for the 10 nA reference to charge IREF's
-gates, and where it ends up depends on the solver's path. The wake-up and supply decks
-now run that fallback for 1 ms, and a 30 us rerun at ss_cold then started from VN at
-0.234 V with VNB and the follower gate rising within 5 us of EN (signoff sim,
-2026-12-25). In the CI run of 2026-12-25 on commit 1a3fcd1 the worse wake-up at ss_cold
-settled in 70.64 us.
+simply followed VA through the boost switch until BOOST_BIAS. A copy of the deck that
+also wrote out VN, VP, VNB and the follower gate, run to 80 us, showed VN at 15 mV in
+power-down instead of 0.235 V, VP stuck at the supply after EN, and VN climbing about 3
+mV a microsecond, so the servo had no bias for most of the boost window. The first
+drawing's extracted core, run the same way, woke normally. An operating point of the
+core alone gave the same node voltages for both drawings to eight digits, so the
+circuits agree and the start state did not. The whole-circuit decks reach their
+operating point only through ngspice's transient fallback, whose default 10 us is far
+too short for the 10 nA reference to charge IREF's gates, and where it ends up depends
+on the solver's path. The wake-up and supply decks now run that fallback for 1 ms. The
+probed copy with that change, run to 30 us at ss_cold, started from VN at 0.234 V with
+VNB and the follower gate rising within 5 us of EN (signoff sim, 2026-12-25). In the CI
+run of 2026-12-25 on commit 1a3fcd1 the worse wake-up at ss_cold settled in 70.64 us.
