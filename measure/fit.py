@@ -1,6 +1,7 @@
 # Fits of the behavioural model's parameters to block simulations
 
 import math
+import re
 
 import numpy as np
 
@@ -74,6 +75,38 @@ def forward_current(current_above, current_below, delta, ut):
     return (current_above - current_below) / (2 * math.sinh(delta / ut))
 
 
+def k_law(currents, ratios, i_zero):
+    """k_ratio, k_power and i_moderate of K = k_ratio (I / i_zero)^k_power exp(I / i_moderate).
+
+    ln K is linear in the three, so one least-squares solve fits them.
+    """
+    currents = _vector(currents, "currents")
+    ratios = _vector(ratios, "K values", currents.size)
+    if not i_zero > 0:
+        raise MeasureError("i_zero must be positive")
+    if currents.size < 4:
+        raise MeasureError("the K law needs at least four codes, one more than its terms")
+    if np.any(currents <= 0) or np.any(ratios <= 0):
+        raise MeasureError("currents and K values must be positive")
+    if np.ptp(np.log(currents)) < math.log(16):
+        raise MeasureError("currents span less than a factor of 16")
+
+    columns = np.column_stack([np.ones_like(currents), np.log(currents / i_zero), currents])
+    (log_ratio, power, bend), *_ = np.linalg.lstsq(columns, np.log(ratios), rcond=None)
+
+    # K can only rise as the replica leaves weak inversion, so a downward bend is a broken fit.
+    if not bend > 0:
+        raise MeasureError(f"K bends down with the code current ({bend:.4g} per A)")
+    residual = np.log(ratios) - columns @ np.array([log_ratio, power, bend])
+    if np.max(np.abs(residual)) > 0.03:
+        raise MeasureError(f"K departs {100 * np.max(np.abs(residual)):.3g} % from its law")
+    return float(math.exp(log_ratio)), float(power), float(1 / bend)
+
+
+def k_from_law(current, k_ratio, k_power, i_moderate, i_zero):
+    return k_ratio * (current / i_zero) ** k_power * math.exp(current / i_moderate)
+
+
 def conductance(current_above, current_below, delta):
     if not delta > 0:
         raise MeasureError("delta must be positive")
@@ -138,3 +171,71 @@ def servo_response(freq, real, imag):
     if not product > 0:
         raise MeasureError("servo response has no second-order lag")
     return tau, float(product / tau), corner
+
+
+# Wiring capacitance from a netlist
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
+
+
+def spice_value(token):
+    found = NUMBER.fullmatch(token.lower())
+    if not found:
+        raise MeasureError(f"'{token}' is not a SPICE number")
+    value = float(found[1]) * SUFFIXES.get(found[2], 1.0)
+    if not math.isfinite(value):
+        raise MeasureError(f"'{token}' is not finite")
+    return value
+
+
+def wiring_capacitance(text, cell, node):
+    """Sum of the capacitors placed in subcircuit cell with one end on node.
+
+    An RC extraction splits a net into NODE__1 and so on, and those pieces count as node.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r"\s;|\s\$\s", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    body = None
+    for line in lines:
+        words = line.split()
+        if body is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                ports = [word.lower() for word in words[2:]]
+                body = []
+        elif words[0].lower() == ".ends":
+            break
+        else:
+            body.append(words)
+    else:
+        raise MeasureError(f"no complete subcircuit {cell}" if body is not None
+                           else f"no subcircuit {cell}")
+    if node.lower() not in ports:
+        raise MeasureError(f"{node} is not a port of {cell}")
+
+    def on_node(name):
+        name = name.lower()
+        return name == node.lower() or name.startswith(node.lower() + "__")
+
+    total = 0.0
+    for words in body:
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"capacitor line '{' '.join(words)}' has no value")
+        if on_node(words[1]) == on_node(words[2]):
+            continue
+        value = spice_value(words[3].split("=")[-1])
+        if value < 0:
+            raise MeasureError(f"capacitor {words[0]} is negative")
+        total += value
+    return total

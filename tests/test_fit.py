@@ -158,3 +158,88 @@ def test_servo_rejects_short_or_garbled_sweep():
     real[3] = math.nan
     with pytest.raises(MeasureError):
         fit.servo_response(freq, real, response.imag)
+
+
+# K law
+
+CODE_CURRENTS = np.array([1e-9, 3e-9, 8e-9, 24e-9, 64e-9])
+
+
+def law(currents, k_ratio=80.0, k_power=0.01, i_moderate=1.6e-6):
+    return np.array([fit.k_from_law(i, k_ratio, k_power, i_moderate, 1e-9) for i in currents])
+
+
+def test_k_law_predicts_left_out_code():
+    outer = [0, 1, 3, 4]
+    ratios = law(CODE_CURRENTS)
+    k_ratio, k_power, i_moderate = fit.k_law(CODE_CURRENTS[outer], ratios[outer], 1e-9)
+    assert (k_ratio, k_power, i_moderate) == pytest.approx((80.0, 0.01, 1.6e-6), rel=1e-6)
+    middle = fit.k_from_law(8e-9, k_ratio, k_power, i_moderate, 1e-9)
+    assert middle == pytest.approx(80.0 * 8 ** 0.01 * math.exp(8e-9 / 1.6e-6), rel=1e-9)
+
+
+def test_k_law_at_zero_power():
+    assert fit.k_from_law(1e-9, 76.0, 0.0, 1.0, 1e-9) == pytest.approx(76.0)
+
+
+def test_k_law_rejects_downward_bend():
+    ratios = law(CODE_CURRENTS, i_moderate=-1.6e-6)
+    with pytest.raises(MeasureError):
+        fit.k_law(CODE_CURRENTS, ratios, 1e-9)
+
+
+def test_k_law_rejects_scatter():
+    ratios = law(CODE_CURRENTS) * np.array([1.0, 1.08, 0.95, 1.06, 1.0])
+    with pytest.raises(MeasureError):
+        fit.k_law(CODE_CURRENTS, ratios, 1e-9)
+
+
+@pytest.mark.parametrize("currents, ratios", [
+    ([1e-9, 24e-9, 64e-9], [80.0, 82.0, 85.0]),
+    ([1e-9, 3e-9, 24e-9, 64e-9], [80.0, 81.0, 82.0]),
+    ([1e-9, 1.5e-9, 2e-9, 3e-9], [80.0, 80.1, 80.2, 80.3]),
+    ([1e-9, 3e-9, 24e-9, 64e-9], [80.0, -81.0, 82.0, 85.0]),
+    ([1e-9, 3e-9, math.nan, 64e-9], [80.0, 81.0, 82.0, 85.0]),
+])
+def test_k_law_rejects_garbled_input(currents, ratios):
+    with pytest.raises(MeasureError):
+        fit.k_law(currents, ratios, 1e-9)
+
+
+# Wiring from a netlist
+
+@pytest.mark.parametrize("token, value", [
+    ("100f", 1e-13), ("2.7842e-16", 2.7842e-16), ("0.1pF", 1e-13), ("1meg", 1e6), (".5n", 5e-10)])
+def test_spice_value(token, value):
+    assert fit.spice_value(token) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("token", ["8x0", "nan", "1.2.3", "", "1O0f"])
+def test_spice_value_rejects_garbled(token):
+    with pytest.raises(MeasureError):
+        fit.spice_value(token)
+
+
+def test_wiring_on_a_port(cases):
+    # 100 fF to VSS, 20 fF to the gate line and 30 fF from a piece of VA; the capacitor
+    # inside VA, the one off VA, the other cell's and the commented one are left out
+    text = (cases / "wiring_core.spice").read_text()
+    assert fit.wiring_capacitance(text, "core", "VA") == pytest.approx(150e-15)
+    assert fit.wiring_capacitance(text, "CORE", "va") == pytest.approx(150e-15)
+
+
+def test_wiring_of_a_schematic_is_zero(cases):
+    text = (cases / "wiring_core.spice").read_text()
+    assert fit.wiring_capacitance(text, "core", "VDD") == 0
+
+
+@pytest.mark.parametrize("name, cell, node", [
+    ("wiring_core.spice", "hpf_core", "VA"),
+    ("wiring_core.spice", "core", "vg"),
+    ("wiring_garbled.spice", "core", "VA"),
+    ("wiring_no_ends.spice", "core", "VA"),
+    ("empty.txt", "core", "VA"),
+])
+def test_wiring_rejects_missing_or_garbled(cases, name, cell, node):
+    with pytest.raises(MeasureError):
+        fit.wiring_capacitance((cases / name).read_text(), cell, node)

@@ -1,0 +1,3 @@
+* subcircuit cut short
+.subckt core VDD VSS VA
+Cw0 VA VSS 100f
