@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-# model bench: Verilog-A model parameters from block runs, and its middle-code f_c
+# model bench: Verilog-A model parameters from block runs, and its f_c against the transistors
 import math
 import re
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,14 +19,18 @@ from measure import fit as fits  # noqa: E402
 from measure.fc import corner_frequency  # noqa: E402
 
 SOURCE = ROOT / "veriloga" / "hpf.va"
+TOP_CELL = ROOT / "cells" / "hpf.spice"
 MODEL_NAME = "hpfmod"
 DELTA = 5e-3
 CIN_SIZE = "w=115.5u l=115.5u"
 C_LOAD = 200e-15
-C_WIRE = 100e-15
+I_ZERO = 1e-9
+
+# The middle code stays out of the K law, so the model row judges it as an unseen point.
+FIT_CODES = [code for code in range(len(CODES)) if code != MIDDLE]
 
 CARD = ["cin", "c_load", "c_wire", "c_vb", "i_base", "i_br1", "i_br2", "i_br3", "i_br4",
-        "k_ratio", "n", "vg0", "i_zero", "servo_offset", "servo_tau",
+        "k_ratio", "k_power", "i_moderate", "n", "vg0", "i_zero", "servo_offset", "servo_tau",
         "i_sink_run", "i_sink_boost", "i_sink_bias", "g_boost", "i_leak"]
 
 CORE_DECK = """* model bench: extracted core at rest at the lowest code, and the servo at the middle code
@@ -48,7 +54,7 @@ rin insrc in 1k
 xcore vdd 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
 xboost out vb low low vnb 0 hpf_boost
 xcin out in cap_cmim {cin_size}
-cwout out 0 100f
+cwout out 0 {wire_top:.6g}
 cload out 0 200f
 
 .control
@@ -165,12 +171,12 @@ def branch_sources(code):
                      for k, on in zip(range(1, 5), CODES[code]))
 
 
-def core_points(folder, header, netlist, vdd):
+def core_points(folder, header, netlist, vdd, wire_top):
     middle = "\n".join(f"alter vbr{k} = {vdd if on else 0}" for k, on in zip(range(1, 5), CODES[MIDDLE]))
     data = folder / "model_servo.txt"
     deck = folder / "model_core.sp"
     deck.write_text(CORE_DECK.format(header=header, netlist=netlist, branches=branch_sources(0),
-                                     cin_size=CIN_SIZE, middle=middle, data=data))
+                                     cin_size=CIN_SIZE, wire_top=wire_top, middle=middle, data=data))
     data.unlink(missing_ok=True)
     done, log = run_deck(deck)
     values = printed(done.stdout, log.name, ("rest_lowest", "vb_middle", "vcm_middle"))
@@ -200,17 +206,26 @@ def block_runs(folder, header, netlist, vb):
     return printed(done.stdout, log.name, names)
 
 
-def fit(folder, header, netlist, vdd, temp, code=MIDDLE):
+def wiring(netlist):
+    """Wiring on OUT: the drawn core's, from the netlist, and the top cell's wire load."""
+    core = fits.wiring_capacitance(Path(netlist).read_text(), "hpf_core", "VA")
+    top = fits.wiring_capacitance(TOP_CELL.read_text(), "hpf", "OUT")
+    return core, top
+
+
+def fit(folder, header, netlist, vdd, temp):
     """Model parameters at one corner, from the extracted core and the block schematics.
 
-    K and vg0 are taken at the given code. Beside the card's parameters the result holds
-    each code's current and K, and the servo's corner.
+    K is a law of the code current fitted at every code but the middle one. Beside the
+    card's parameters the result holds each code's current, its K from the block runs and
+    from the law, the wiring on OUT and the servo's corner.
     """
     folder = Path(folder)
     ut = fits.thermal_voltage(temp)
+    wire_core, wire_top = wiring(netlist)
 
     # extracted core: rest offset, VB and the servo's response
-    core, servo = core_points(folder, header, netlist, vdd)
+    core, servo = core_points(folder, header, netlist, vdd, wire_top)
     vb = core["vb_middle"]
 
     # blocks at the middle code's VB
@@ -223,11 +238,20 @@ def fit(folder, header, netlist, vdd, temp, code=MIDDLE):
     ratios = [total / (4 * forward) for total, forward in zip(totals, forwards)]
     gates = [blocks[f"gate_{k}above"] for k in codes]
 
-    # stack and replica
-    n, _ = fits.slope_factor(totals, gates, ut)
-    i_zero = 1e-9
-    # vg0 is the gate voltage at which one stack device, source on VSS, carries i_zero.
-    vg0 = gates[code] - n * (vb + ut * math.log(totals[code] / (ratios[code] * i_zero)))
+    # K law
+    # K rises slowly with the code current over the low codes and faster at the top, where
+    # the replica's fingers near moderate inversion. A power of the current follows the
+    # first, and exp(I / i_moderate), the first-order term of the EKV factor
+    # (1 + sqrt(1 + 4 I / i_moderate)) / 2, the second.
+    k_ratio, k_power, i_moderate = fits.k_law([totals[k] for k in FIT_CODES],
+                                              [ratios[k] for k in FIT_CODES], I_ZERO)
+    laws = [fits.k_from_law(total, k_ratio, k_power, i_moderate, I_ZERO) for total in totals]
+
+    # slope factor, and vg0 as the gate voltage at which one stack device, source on VSS,
+    # carries i_zero
+    n, _ = fits.slope_factor([totals[k] for k in FIT_CODES], [gates[k] for k in FIT_CODES], ut)
+    vg0 = float(np.mean([gates[k] - n * (vb + ut * math.log(totals[k] / (laws[k] * I_ZERO)))
+                         for k in FIT_CODES]))
 
     # servo, and VB's pole from the follower's source transconductance
     tau, lag, servo_corner = fits.servo_response(servo["frequency"], servo["response_real"],
@@ -237,21 +261,24 @@ def fit(folder, header, netlist, vdd, temp, code=MIDDLE):
         raise MeasureError(f"follower sink {blocks['sink_run']:g} A is below the code current")
 
     params = {
-        "cin": blocks["cin_farad"], "c_load": C_LOAD, "c_wire": C_WIRE, "c_vb": lag * follower / ut,
+        "cin": blocks["cin_farad"], "c_load": C_LOAD, "c_wire": wire_core + wire_top,
+        "c_vb": lag * follower / ut,
         "i_base": branches[0], "i_br1": branches[1], "i_br2": branches[2],
         "i_br3": branches[3], "i_br4": branches[4],
-        "k_ratio": ratios[code], "n": n, "vg0": vg0, "i_zero": i_zero,
+        "k_ratio": k_ratio, "k_power": k_power, "i_moderate": i_moderate,
+        "n": n, "vg0": vg0, "i_zero": I_ZERO,
         "servo_offset": vb - core["vcm_middle"], "servo_tau": tau,
         "i_sink_run": blocks["sink_run"],
         "i_sink_boost": blocks["sink_run"] + blocks["sink_boost"],
         "i_sink_bias": blocks["sink_run"] + blocks["sink_bias"],
         "g_boost": fits.conductance(blocks["switch_above"], blocks["switch_below"], DELTA),
         "i_leak": fits.leak_current(forwards[0], core["rest_lowest"], ut),
-        "servo_corner_hz": servo_corner,
+        "servo_corner_hz": servo_corner, "c_wire_core": wire_core, "c_wire_top": wire_top,
     }
     for k in codes:
         params[f"i_code{k}"] = totals[k]
         params[f"k_ratio_code{k}"] = ratios[k]
+        params[f"k_law_code{k}"] = laws[k]
     for name, value in params.items():
         if not math.isfinite(value):
             raise MeasureError(f"fitted {name} is not finite")
@@ -293,6 +320,12 @@ def model_fc(folder, header, card, osdi, code):
     return corner_frequency(table["frequency"], table["vm(out)"] / table["vm(insrc)"])
 
 
+def error_pct(model, transistor):
+    if not (model > 0 and transistor > 0):
+        raise MeasureError(f"f_c {model:g} (model) or {transistor:g} (transistors) is not positive")
+    return 100 * abs(model / transistor - 1)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -300,31 +333,47 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    codes = range(len(CODES))
 
     # fit and card
     params = fit(folder, header, netlist, vdd, temp)
     card = folder / "hpf_model.params"
     write_model_card(params, card, corner)
 
-    # middle code, model and transistors
+    # every code, model and transistors
     osdi = compile_model(folder)
-    fc_models = [model_fc(folder, header, card, osdi, code) for code in range(len(CODES))]
-    fc_model = fc_models[MIDDLE]
-    fc_transistor, _, _ = simulate(folder, "transistor", header, netlist, MIDDLE, vdd)
+    fc_models = [model_fc(folder, header, card, osdi, code) for code in codes]
+    fc_transistors = [simulate(folder, "transistor", header, netlist, code, vdd)[0] for code in codes]
+    ratio_model = fc_models[-1] / fc_models[0]
+    ratio_transistor = fc_transistors[-1] / fc_transistors[0]
 
-    print(f"fc_error_pct = {100 * abs(fc_model / fc_transistor - 1):.6g}")
-    print(f"fc_model_hz = {fc_model:.6g}")
-    print(f"fc_transistor_hz = {fc_transistor:.6g}")
-    for code in range(len(CODES)):
+    print(f"fc_error_pct = {error_pct(fc_models[MIDDLE], fc_transistors[MIDDLE]):.6g}")
+    for code in codes:
+        print(f"fc_error_code{code}_pct = {error_pct(fc_models[code], fc_transistors[code]):.6g}")
+    print(f"fc_ratio_error_pct = {error_pct(ratio_model, ratio_transistor):.6g}")
+    print(f"fc_model_hz = {fc_models[MIDDLE]:.6g}")
+    print(f"fc_transistor_hz = {fc_transistors[MIDDLE]:.6g}")
+    for code in codes:
         print(f"fc_model_code{code}_hz = {fc_models[code]:.6g}")
+        print(f"fc_transistor_code{code}_hz = {fc_transistors[code]:.6g}")
+    print(f"fc_ratio_model = {ratio_model:.6g}")
+    print(f"fc_ratio_transistor = {ratio_transistor:.6g}")
+
+    # fitted card
     print(f"k_ratio = {params['k_ratio']:.6g}")
+    print(f"k_power = {params['k_power']:.6g}")
+    print(f"i_moderate_ua = {1e6 * params['i_moderate']:.6g}")
+    for code in codes:
+        print(f"k_code{code} = {params[f'k_ratio_code{code}']:.6g}")
+        print(f"k_law_code{code} = {params[f'k_law_code{code}']:.6g}")
     print(f"slope_factor = {params['n']:.6g}")
     print(f"vg0_mv = {1e3 * params['vg0']:.6g}")
-    print(f"k_ratio_lowest = {params['k_ratio_code0']:.6g}")
-    print(f"k_ratio_highest = {params['k_ratio_code4']:.6g}")
-    for code in range(len(CODES)):
+    for code in codes:
         print(f"i_code{code}_na = {1e9 * params[f'i_code{code}']:.6g}")
     print(f"cin_pf = {1e12 * params['cin']:.6g}")
+    print(f"c_wire_ff = {1e15 * params['c_wire']:.6g}")
+    print(f"c_wire_core_ff = {1e15 * params['c_wire_core']:.6g}")
+    print(f"c_wire_top_ff = {1e15 * params['c_wire_top']:.6g}")
     print(f"servo_offset_mv = {1e3 * params['servo_offset']:.6g}")
     print(f"servo_tau_us = {1e6 * params['servo_tau']:.6g}")
     print(f"servo_corner_khz = {1e-3 * params['servo_corner_hz']:.6g}")

@@ -9,7 +9,7 @@ from conftest import ROOT
 from measure import MeasureError
 from measure import wrdata
 from measure.fc import corner_frequency
-from measure.fit import thermal_voltage
+from measure.fit import k_from_law, thermal_voltage
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
@@ -18,7 +18,7 @@ spec.loader.exec_module(bench)
 PARAMS = {
     "cin": 20e-12, "c_load": 0.2e-12, "c_wire": 0.1e-12, "c_vb": 1e-12,
     "i_base": 1e-9, "i_br1": 2e-9, "i_br2": 5e-9, "i_br3": 16e-9, "i_br4": 40e-9,
-    "k_ratio": 80.0, "n": 1.2, "vg0": 0.1, "i_zero": 1e-9,
+    "k_ratio": 80.0, "k_power": 0.0, "i_moderate": 1.0, "n": 1.2, "vg0": 0.1, "i_zero": 1e-9,
     "servo_offset": 1e-3, "servo_tau": 0.8e-6,
     "i_sink_run": 150e-9, "i_sink_boost": 280e-9, "i_sink_bias": 2.3e-6,
     "g_boost": 12.5e-6, "i_leak": 0.0,
@@ -74,7 +74,8 @@ def corner(folder, osdi, params, **levels):
 
 
 def expected(current, temp, params=PARAMS):
-    conductance = current / (4 * params["k_ratio"] * thermal_voltage(temp))
+    k = k_from_law(current, params["k_ratio"], params["k_power"], params["i_moderate"], params["i_zero"])
+    conductance = current / (4 * k * thermal_voltage(temp))
     return conductance / (2 * math.pi * (params["cin"] + params["c_load"] + params["c_wire"]))
 
 
@@ -83,6 +84,14 @@ def expected(current, temp, params=PARAMS):
 def test_corner_frequency(tmp_path, osdi, temp, br1, br2, current):
     fc = corner(tmp_path, osdi, PARAMS, temp=temp, br1=br1, br2=br2)
     assert fc == pytest.approx(expected(current, temp), rel=0.01)
+
+
+@pytest.mark.parametrize("br1, br2, current", [(0, 0, 1e-9), (1.2, 1.2, 8e-9)])
+def test_k_follows_its_law(tmp_path, osdi, br1, br2, current):
+    # K nearly doubles from 1 to 8 nA
+    params = dict(PARAMS, k_power=0.2, i_moderate=30e-9)
+    fc = corner(tmp_path, osdi, params, br1=br1, br2=br2)
+    assert fc == pytest.approx(expected(current, 27, params), rel=0.01)
 
 
 def test_slope_factor_cancels(tmp_path, osdi):
@@ -131,3 +140,17 @@ def test_card_lacking_a_parameter_fails(tmp_path):
     del params["k_ratio"]
     with pytest.raises(MeasureError):
         bench.write_model_card(params, tmp_path / "card.params")
+
+
+def test_middle_code_left_out_of_fit():
+    assert bench.MIDDLE not in bench.FIT_CODES
+    assert len(bench.FIT_CODES) == 4
+
+
+def test_error_against_transistors():
+    assert bench.error_pct(7.2, 8.0) == pytest.approx(10.0)
+    assert bench.error_pct(8.8, 8.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        bench.error_pct(7.2, 0.0)
+    with pytest.raises(MeasureError):
+        bench.error_pct(math.nan, 8.0)

@@ -22,8 +22,10 @@ module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VD
     parameter real i_br4 = 40e-9 from [0:inf);
     parameter real v_logic = 0.02 from (0:inf);
 
-    // stack and replica
+    // stack and replica, K = k_ratio (i_code / i_zero)^k_power exp(i_code / i_moderate)
     parameter real k_ratio = 76 from (0:inf);
+    parameter real k_power = 0;
+    parameter real i_moderate = 1 from (0:inf);
     parameter real n = 1.3 from [1:inf);
     parameter real vg0 = 0.4;
     parameter real i_zero = 1e-9 from (0:inf);
@@ -40,7 +42,7 @@ module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VD
     parameter real i_leak = 0;
     parameter real g_floor = 1e-15 from (0:inf);
 
-    real ut, half, en, boost, bias, i_code, vg, i_forward, i_reverse;
+    real ut, half, en, boost, bias, i_code, k, vg, i_forward, i_reverse;
     real error, i_follower, i_sink, i_leakage;
 
     // smooth logic level, 0 to 1 about half the supply
@@ -71,11 +73,13 @@ module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VD
         // Every device is in weak inversion with its bulk on VSS (Architecture, Budgets,
         // Corner frequency and Distortion):
         //   I = i_zero exp((V_G - vg0) / (n U_T)) (exp(-V_S / U_T) - exp(-V_D / U_T))
-        // The replica is k_ratio devices carrying i_code with the source on VB, which gives
+        // The replica acts as k devices carrying i_code with the source on VB, which gives
         // the gate line vg. Four devices in series act as one device at a quarter of the
-        // current, so the stack carries i_code / (4 k_ratio) (1 - exp(-(V_A - V_B) / U_T)),
-        // and its conductance at V_A = V_B is i_code / (4 k_ratio U_T). n and vg0 cancel there.
-        vg = vg0 + n * (V(VB, VSS) + ut * ln(i_code / (k_ratio * i_zero)));
+        // current, so the stack carries i_code / (4 k) (1 - exp(-(V_A - V_B) / U_T)), and its
+        // conductance at V_A = V_B is i_code / (4 k U_T). n and vg0 cancel there. k drifts
+        // up with the code current, as the model bench fits it from the block runs.
+        k = k_ratio * pow(i_code / i_zero, k_power) * exp(i_code / i_moderate);
+        vg = vg0 + n * (V(VB, VSS) + ut * ln(i_code / (k * i_zero)));
         i_forward = 0.25 * i_zero * exp((vg - vg0) / (n * ut) - V(VB, VSS) / ut);
         i_reverse = 0.25 * i_zero * limexp((vg - vg0) / (n * ut) - V(OUT, VSS) / ut);
         I(OUT, VB) <+ i_forward - i_reverse;
