@@ -300,9 +300,10 @@ at cycle 96, and VA stays within 0.1 mV of VB at every code after READY.
      - 24.0 / 24.5 Hz
      - 61.5 / 65.2 Hz
 
-The model takes one K, fitted at the middle code, so it reads up to 6 % high at code 4
-and up to 5 % low at code 0, where the fitted K runs from 81.8 at code 0 to 88.1 at code 4 at
-tt. The code currents are 0.99, 2.98, 7.94, 23.8 and 63.5 nA at tt, and V(IREF) is 299,
+In that run the model took one K, fitted at the middle code, so it read up to 6 % high at
+code 4 and up to 5 % low at code 0, while K from the block runs went from 81.8 at code 0 to
+88.1 at code 4 at tt. The card now carries K as a law of the code current, and the section
+"Behavioural model" gives the model against the transistors at every code. The code currents are 0.99, 2.98, 7.94, 23.8 and 63.5 nA at tt, and V(IREF) is 299,
 499 and 88 mV at tt, ss_cold and ff_hot.
 
 THD misses its -40 dB stretch aim because the stack conducts I_F (1 - exp(-(VA - VB)/U_T)),
@@ -320,9 +321,12 @@ Corner frequency error budget
 -----------------------------
 
 The middle code's f_c is I_code / (2 pi 4 K U_T C_total), so its spread over corners is
-the product of five ratios, each taken against tt. The model bench fits every one of
-them at each corner from block runs, so the table below splits the measured spread term
-by term.
+the product of five ratios, each taken against tt. The model bench takes each of them at
+each corner from block runs and the netlists, and the table below splits the measured
+spread term by term. Its Source column says where each term comes from. The code current
+and Cin are simulated at the middle code itself, and the wiring is read from the netlists.
+K and the leakage are fitted at other codes and predicted at the middle code, so the
+product of the terms is a prediction that the simulated spread can contradict.
 
 .. include:: fc_budget.rst
 
@@ -332,24 +336,28 @@ The terms are read as follows.
   reference (10 nA) comes from outside, so only the unit mirror's error moves it. At
   ff_hot the units run 10 % high. About half of that is the exp(-V(IREF)/U_T) term of the
   cascode strings, with V(IREF) at 88 mV there, and the rest was not split further.
-- K is the ratio of the replica's current to one stack device's forward current, fitted
+- K is the ratio of the replica's current to one stack device's forward current, taken
   from the splitter driving a pseudo-resistor at VA = VB plus and minus 5 mV. It is 83.6
-  at tt rather than 76 and rises with the code (81.8 at code 0, 88.1 at code 4). Which
-  part of that comes from the replica's finite V_DS and which from the device model's
-  difference between one finger and 76 was not split.
+  at tt rather than 76 and rises with the code (81.8 at code 0, 88.1 at code 4). The bench
+  fits a law of the code current to codes 0, 1, 3 and 4 and reads the middle code's K from
+  the law (section "Behavioural model"). Which part of the rise comes from the replica's
+  finite V_DS and which from the device model's difference between one finger and 76 was
+  not split.
 - The slope factor adds nothing to first order, because the replica and the stack share
   gate and source and are fingers of one device, so n cancels between them. The fit
   gives n = 1.152, 1.152 and 1.147 at tt, ss_cold and ff_hot. Any difference between the
   replica's and the stack's n in the real devices shows up in the fitted K.
 - Thermal voltage is T(tt) / T, +9.9 % at 0 C and -12.5 % at 70 C.
 - Capacitor is the kit's cap_cmim corner, 1.1 times the area capacitance at wcs and 0.9
-  times at bcs, diluted a little by the 0.3 pF of load and wiring.
+  times at bcs, diluted a little by the 0.2 pF load and the 0.1 pF of wiring on OUT.
 - Hot leakage is the stack's conductance at rest with the leakage into VA against that
-  without, 1 - i_leak / I_F. At the middle code it stays below 1 %, and at the lowest code
+  without, 1 - i_leak / I_F. The leakage is fitted from VA's rest offset at the lowest code
+  and applied at the middle code. At the middle code it stays below 1 %, and at the lowest code
   at ff_hot it is about 5 %, where 0.18 pA flows against a 3.6 pA forward current.
 
-The product of the terms (-4.7 % and +13.9 %) matches the simulated transistor spread
-(-4.7 % and +13.8 %) to 0.1 %. Mirror mismatch is random and is not in the corner spread:
+In the model bench runs of 2026-12-25 on commit e6c9d49 (signoff sim, one run a corner),
+with the middle code left out of the fit, the product of the terms gave -4.7 % and
++14.0 % against -4.7 % and +13.8 % on the transistors. Mirror mismatch is random and is not in the corner spread:
 over 200 mismatch samples at tt on the extracted core as first drawn (``make mismatch``,
 commit 5ae4c66), the middle code's f_c has a sigma of 8.3 %, so three sigma (25 %) is the
 largest term of the budget.
@@ -370,7 +378,28 @@ servo offset through the servo's time constant, the boost switch as a conductanc
 follower's sink current in each boost state, the leakage into VA, and power-down. The
 model bench writes the card (hpf_model.params) at each corner.
 
-.. list-table:: Fitted parameters (model bench, CI run on commit b153b29)
+K is not one number. It rises with the code current, slowly over the low codes and faster
+at the top, where the replica's fingers come near moderate inversion. The card gives it
+as::
+
+    K = k_ratio (I_code / i_zero)^k_power exp(I_code / i_moderate)
+
+with i_zero = 1 nA. The exponential is the first-order term of the moderate-inversion
+factor (1 + sqrt(1 + 4 I_code / i_moderate)) / 2 of the EKV model. ln K is linear in the
+three parameters, so the model bench fits them by least squares to K from the block runs
+at codes 0, 1, 3 and 4. The middle code, which the locked model row judges, is never
+fitted. At tt, for example, the law gives 83.66 there and the block run 83.64. With the
+replica's fingers halved (the planted fault, in a copy with its patch applied, signoff sim
+of 2026-12-25 at tt) i_moderate falls from 1.64 to 0.90 uA, because each finger then
+carries twice the current.
+
+The wiring on OUT (c_wire) is read from the netlists. It is the capacitance on VA in the
+extracted core that signoff passes to the bench (1.16 fF) plus the wire load that the top
+cell hpf places on OUT until its own wiring is drawn (100 fF), which the transistor benches
+carry as well. VB's capacitance (c_vb) is fitted from the servo's response on the
+extracted core, so its wiring is already in it.
+
+.. list-table:: Fitted parameters (model bench, signoff sim of 2026-12-25 on commit e6c9d49)
    :header-rows: 1
 
    * - Parameter
@@ -385,10 +414,18 @@ model bench writes the card (hpf_model.params) at each corner.
      - 0.99, 2.98, 7.94, 23.8, 63.5
      - 0.99, 2.98, 7.92, 23.7, 62.2
      - 1.09, 3.27, 8.75, 26.3, 70.1
-   * - k_ratio (middle code)
-     - 83.6
-     - 87.7
-     - 79.1
+   * - k_ratio, k_power, i_moderate (uA)
+     - 81.74, 0.0089, 1.64
+     - 85.89, 0.0075, 1.50
+     - 75.06, 0.0233, 7.81
+   * - K at the middle code, law and block run
+     - 83.66, 83.64
+     - 87.70, 87.68
+     - 79.03, 79.05
+   * - c_wire, fF
+     - 101.16
+     - 101.16
+     - 101.16
    * - n
      - 1.152
      - 1.152
@@ -413,6 +450,47 @@ model bench writes the card (hpf_model.params) at each corner.
      - -0.004
      - 0.002
      - -0.181
+
+The same runs simulate the extracted core at every code and compare the model with it.
+The middle code is judged by the locked model row (at most 10 %), and every code and
+fc_ratio by project rows (at most 5 % each). The table gives the model's error with its
+sign.
+
+.. list-table:: Model f_c against the extracted transistors, percent (model bench, same runs)
+   :header-rows: 1
+
+   * - Corner
+     - code 0
+     - code 1
+     - code 2
+     - code 3
+     - code 4
+     - fc_ratio
+   * - tt
+     - -0.08
+     - -0.10
+     - -0.11
+     - -0.10
+     - -0.18
+     - -0.10
+   * - ss_cold
+     - -0.10
+     - -0.11
+     - -0.11
+     - -0.12
+     - -0.21
+     - -0.11
+   * - ff_hot
+     - -0.48
+     - +0.95
+     - +0.13
+     - -0.45
+     - +0.16
+     - +0.64
+
+At tt and ss_cold the model reads about 0.1 % low at every code, as it did at the middle
+code when K was fitted there, so that part is not the law's. At ff_hot the law misses the
+block runs' K by up to 0.9 % (at code 1), and the f_c errors follow it.
 
 Long records run on the model and stay outside CI. At the lowest code at tt, a 300 mV
 electrode step is back within 2 mV of the baseline after 2.47 s when positive and 0.46 s

@@ -330,3 +330,18 @@ was not counted as caught. The sequencer's bench ended with ``$fatal`` whenever 
 failed, so its command exited non-zero and signoff took the run as giving no figure,
 rather than as a failure count above 0. The bench now prints its counts and ends with
 ``$finish``. In the CI run on commit edc2745 the slip was caught with 21 failures.
+
+Model judged at its own fitting point
+-------------------------------------
+The model bench fitted one K at the middle code, and the model's conductance at VA = VB is
+I_code / (4 K U_T), so the locked model row compared the model with the very slope it had
+been fitted to. K from the block runs rises with the code (81.8 at code 0 to 88.1 at code 4
+at tt), and the model bench on commit 052cb05 (signoff sim, 2026-12-25) gave 57.51 Hz at
+code 4 at tt and 1.067 Hz at code 0 at ff_hot, against 54.67 Hz and 1.123 Hz on the
+transistors in the runs on commit e6c9d49 (5.2 % high and 4.9 % low). Its fc_ratio at
+ff_hot was 61.1 against 54.8. The bench now fits K as a law of the code current at codes
+0, 1, 3 and 4 only, and compares model and transistors at every code and on fc_ratio in
+project rows. In the runs on e6c9d49 every code is within 0.22 % at tt and ss_cold and
+within 0.96 % at ff_hot. The card's wiring on OUT was also a typed 100 fF. The extracted
+core has 1.16 fF on VA, and the rest is the top cell's wire load, so both are now read
+from the netlists.
