@@ -29,10 +29,10 @@ vlogic vdd vdd_logic 0
 vcore vdd vdd_core 0
 
 * hpf flattened one level, so that the logic and the core each get a supply.
-* Keep these lines equal to the instances in cells/hpf.spice.
-xlogic vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boostbias br1 br2 br3 br4 ready hpf_logic
+* A test holds these lines to the instances of cells/hpf.spice.
+xlogic vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boost_bias br1 br2 br3 br4 ready hpf_logic
 xcore vdd_core 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
-xboost out vb boost boostbias vnb 0 hpf_boost
+xboost out vb boost boost_bias vnb 0 hpf_boost
 xcin out in cap_cmim w=115.5u l=115.5u
 cwout out 0 100f
 cwin in 0 60f

@@ -21,7 +21,8 @@ rbr4 br4 0 1k
 rboost boost 0 1k
 rbias boostbias 0 1k
 
-vin insrc 0 sin(0.35 0.05 77)
+* The sine's frequency is set below, at ten times the corner's measured f_c.
+vin insrc 0 dc 0.35 ac 1 sin(0.35 0.05 77)
 rin insrc in 1k
 
 xcore vdd 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
@@ -29,15 +30,29 @@ xboost out vb boost boostbias vnb 0 hpf_boost
 xcin out in cap_cmim w=115.5u l=115.5u
 cload out 0 200f
 
-* Twelve periods. The start-up step decays with tau near 20 ms, so the last two are analysed.
-.tran 10u 155.84m 0 20u
-
+* f_c from an ac sweep, then twelve periods at ten times f_c. The start-up step
+* decays with tau = 1 / (2 pi f_c), so the last two periods are analysed.
 .control
-run
-fourier 77 v(out)
+ac dec 40 0.5 10k
+meas ac gain_top find vm(out) at=10k
+let gain_corner = gain_top / sqrt(2)
+meas ac fc_hz when vm(out)=$&gain_corner cross=1
+let drive_hz = 10 * fc_hz
+let tstop_s = 12 / drive_hz
+let tfrom_s = 10 / drive_hz
+let tmax_s = 1 / (650 * drive_hz)
+print fc_hz drive_hz
+set drive = $&drive_hz
+set tstop = $&tstop_s
+set tfrom = $&tfrom_s
+set tmax = $&tmax_s
+
+alter @vin[sin] = [ 0.35 0.05 $drive ]
+tran $tmax $tstop 0 $tmax
+fourier $drive v(out)
 let thd_db = 20 * log10(thd11 / 100)
 print thd_db
-meas tran baseline_avg avg v(out) from=129.87m to=155.84m
+meas tran baseline_avg avg v(out) from=$tfrom to=$tstop
 let baseline_shift_mv = 1000 * (baseline_avg - 0.35)
 print baseline_shift_mv
 .endc
