@@ -345,3 +345,46 @@ project rows. In the runs on e6c9d49 every code is within 0.22 % at tt and ss_co
 within 0.96 % at ff_hot. The card's wiring on OUT was also a typed 100 fF. The extracted
 core has 1.16 fF on VA, and the rest is the top cell's wire load, so both are now read
 from the netlists.
+
+Whole-circuit run time with the core extracted
+----------------------------------------------
+Each whole-circuit transient should take at most 5 minutes on one core, and the runs of
+the CI run on commit edc2745 took 1036 to 1186 s. One tt wake-up run spent 87 % of its
+time loading the devices, over 44,163 time points, so we went after time points and the
+lead-in. Each attempt below ran the wake-up deck as ``signoff sim`` writes it, by hand with
+ngspice on one thread, while other runs shared the machine (four to eleven busy cores), so
+the times compare only within a group.
+
+The 1 ms transient operating point cost about 70 s a run. It was only there because
+``optran 1 1 1`` skips the plain operating point. Without it the DC operating point
+converged by itself in 472 iterations (3 s) once VA alone is held by ``.ic``. The old
+``.ic`` on VB forced the follower's output to 0.35 V in power-down, which pulled IREF from
+0.299 V to 0.241 V and took 4,621 iterations. The DC solution is the state after an
+unbounded power-down, which is what the patch sees, and it leaves VA exactly at its
+offset. The tt, +0.2 V wake-up gave 70.47 us against 70.52 us with the transient
+operating point, where VA had started 192 mV off rather than 200 mV.
+
+Without the step grid every run stopped with 'timestep too small' within 20 us: at tt and
+at ss_cold, with gear or trap, reltol 1e-4 or 1e-3, trtol 1 or 7, abstol 1e-14 or
+1e-12, itl4 raised to 100, gmin at 1e-15, clock edges of 0.1, 0.2, 1 or 5 ns, a
+clock made from a smoothed sine with no breakpoints, and the KLU solver. The same
+stops came with the sequencer's gate netlist alone on an ideal supply, without the
+header or its decap, so they belong to the kit's standard cells in these solver
+settings and not to the core. Two inverters on the clock already took 50 time points an
+edge at reltol 1e-4 and trtol 1, against 15 at the defaults.
+
+The grid's 24 breakpoints a cycle cost about 100 time points a microsecond even before
+EN. Two breakpoints 10 and 5 ns ahead of each clock edge carried the runs through, and the
+tt, +0.2 V run, with EN at 2 us and 124 us long, then took 24,801 time points and 674 s,
+against 35,539 and 936 s for the full grid with EN at 10 us and 132 us (settling in 70.471
+us both). With trtol=3 it took 17,856
+time points and 480 s, settling in 70.472 us, and the tt and ff_hot runs went through at
+both offsets, but both ss_cold runs stopped 35 ns after EN, while the header brought the
+sequencer's supply up. The decks now run at trtol=1 until 1 us after EN and at 3 from
+there (``stop``, ``option``, ``resume``); the ss_cold, +0.2 V run then settled in 70.52 us
+in 518 s. With 4, 5 or 7 for the count, or trtol=3 with reltol 2e-4, or trap, the
+ss_cold run stopped again at a clock edge. EN now rises at 2 us instead of 10 us and the
+wake-up run ends at 124 us.
+
+We did not measure the supply in the tt wake-up run. The locked supply row reads the
+supply bench's figure, and benches share no results, so one run cannot give both.
