@@ -14,7 +14,7 @@ top = layout.create_cell("hpf_core")
 M1, M1PIN, VIA1 = layout.layer(8, 0), layout.layer(8, 2), layout.layer(19, 0)
 M2, M2PIN, VIA2 = layout.layer(10, 0), layout.layer(10, 2), layout.layer(29, 0)
 M3, M3PIN, VIA3 = layout.layer(30, 0), layout.layer(30, 2), layout.layer(49, 0)
-M4, NWELL, TEXT = layout.layer(50, 0), layout.layer(31, 0), layout.layer(63, 0)
+M4, TEXT = layout.layer(50, 0), layout.layer(63, 0)
 METAL = [None, M1, M2, M3, M4]
 VIA = [None, VIA1, VIA2, VIA3]
 WIRE = 0.22
@@ -117,15 +117,15 @@ band = (OTA_TOP + 0.9, OTA_TOP + 1.3)
 box(M1, FOLLOWER_X + 0.3, band[0], OTA_X + 29.6, band[1])
 box(M1, OTA_X + 28.6, OTA_TOP - 0.5, OTA_X + 29.6, band[1])
 box(M1, FOLLOWER_X + 0.3, band[0], FOLLOWER_X + 1.3, FOLLOWER_Y + 0.5)
-box(M1, FOLLOWER_X + 0.3, FOLLOWER_Y + 18.0, FOLLOWER_X + 1.3, SPLIT_TOP)
-for layer in (M1, M2):
-    box(layer, 67.5, SPLIT_TOP - 1.0, FOLLOWER_X + 1.3, SPLIT_TOP)
 
-# The splitter's PMOS well ends 0.42 um short of the follower's, both on VDD. We join
-# them and fill the corner above the follower, so that the buried layer the deck
-# derives from the joined well has no notch against the follower's tap.
-well = split.dbbox_per_layer(NWELL)
-box(NWELL, well.right, SPLIT_Y + well.bottom, FOLLOWER_X + 4.0, SPLIT_TOP)
+# The splitter's NMOS row reaches past the follower's left edge above it, so VDD climbs
+# to the top rail along the core's right edge.
+jog = (FOLLOWER_Y + 18.9, FOLLOWER_Y + 19.7)
+box(M1, FOLLOWER_X + 0.3, FOLLOWER_Y + 18.0, FOLLOWER_X + 1.3, jog[1])
+box(M1, FOLLOWER_X + 0.3, jog[0], RIGHT - 0.3, jog[1])
+box(M1, RIGHT - 1.3, jog[0], RIGHT - 0.3, SPLIT_TOP)
+for layer in (M1, M2):
+    box(layer, 67.5, SPLIT_TOP - 1.0, RIGHT - 0.3, SPLIT_TOP)
 
 
 # OTA bias ports on its top edge, each from Metal1 or Metal2 up to its zone line

@@ -91,19 +91,27 @@ def stack(x, y):
 
 PITCH = 0.44      # track pitch on Metal2 to Metal4
 WIRE = 0.22
-stubs = []        # (net, x, y, layer, direction) ending on a channel track
+stubs = []        # (net, x, y, layer) ending on a channel track
 
 
 # unit array
-ROW = 0.54
-UNIT = mos("nmos", 0.15, 10)
+# Each row holds a unit string (w=0.6u) and a cascode string (w=0.15u). The row pitch is
+# the unit's active height plus the 0.21 um active space.
+UNIT = mos("nmos", 0.6, 10)
+CASCODE = mos("nmos", 0.15, 10)
+ROW = UNIT["active_top"] + 0.21
 SERIES = UNIT["pitch"]
+CASCODE_SERIES = CASCODE["pitch"]
 CASCODE_X = 2 * SERIES + 0.3 + 1.78
-PAD_CENTER = [0.15, SERIES + 0.15, 2 * SERIES + 0.15,
-              CASCODE_X + 0.15, CASCODE_X + SERIES + 0.15, CASCODE_X + 2 * SERIES + 0.15]
-GATES = [(UNIT["gate"][0] + offset, UNIT["gate"][1] + offset)
-         for offset in (0, SERIES, CASCODE_X, CASCODE_X + SERIES)]
+PAD_CENTER = [0.15, SERIES + 0.15, 2 * SERIES + 0.15, CASCODE_X + 0.15,
+              CASCODE_X + CASCODE_SERIES + 0.15, CASCODE_X + 2 * CASCODE_SERIES + 0.15]
+DEVICES = [(UNIT, 0), (UNIT, SERIES), (CASCODE, CASCODE_X), (CASCODE, CASCODE_X + CASCODE_SERIES)]
+GATES = [(device["gate"][0] + offset, device["gate"][1] + offset) for device, offset in DEVICES]
 MIDDLE_TIE = 2 * SERIES + 0.3 + 0.5
+
+# gate straps above the last row, clear of its unit pads
+STRAP = (UNIT["active_top"] + 0.2, UNIT["active_top"] + 0.46)
+STRAP_Y = sum(STRAP) / 2
 RIGHT_TIE = PAD_CENTER[5] + 0.6 + 6 * PITCH + 0.75
 
 branches = ["ref", "feed", "1", "2", "5", "16", "40"]
@@ -136,10 +144,10 @@ assert all(given[b] == left[b] for b in branches)
 
 RAIL_VSS = (0.0, 1.0)
 DUMMY_LOW = 3.2
-FIRST = DUMMY_LOW + 0.9
+FIRST = DUMMY_LOW + 1.2
 LAST = FIRST + (ROWS - 1) * ROW
-DUMMY_HIGH = LAST + 1.2
-ARRAY_TOP = DUMMY_HIGH + 1.9
+DUMMY_HIGH = LAST + 1.5
+ARRAY_TOP = DUMMY_HIGH + 2.2
 ARRAY_LEFT = -1.45
 ARRAY_RIGHT = RIGHT_TIE + 0.85
 
@@ -153,8 +161,8 @@ def track_x(node, index):
 
 
 def string_row(y):
-    for offset in (0, SERIES, CASCODE_X, CASCODE_X + SERIES):
-        place(UNIT, offset, y)
+    for device, offset in DEVICES:
+        place(device, offset, y)
 
 
 # unit and cascode rows
@@ -173,15 +181,15 @@ for index, branch in enumerate(rows):
 
 # gate columns and straps
 for x1, x2 in GATES:
-    box(POLY, x1, FIRST - 0.105, x2, LAST + 0.75)
+    box(POLY, x1, FIRST - 0.18, x2, LAST + STRAP[1] + 0.04)
     x = x1 + 0.3
     while x + 0.16 <= x2 - 0.3:
-        box(CONT, x, LAST + 0.51, x + 0.16, LAST + 0.67)
+        box(CONT, x, LAST + STRAP_Y - 0.08, x + 0.16, LAST + STRAP_Y + 0.08)
         x += 1.0
-box(M1, GATES[0][0] + 0.2, LAST + 0.46, track_x(2, 0) + 0.145, LAST + 0.72)
-via1(track_x(2, 0), LAST + 0.59)
-box(M1, GATES[2][0] + 0.2, LAST + 0.46, track_x(5, 0) + 0.145, LAST + 0.72)
-via1(track_x(5, 0), LAST + 0.59)
+box(M1, GATES[0][0] + 0.2, LAST + STRAP[0], track_x(2, 0) + 0.145, LAST + STRAP[1])
+via1(track_x(2, 0), LAST + STRAP_Y)
+box(M1, GATES[2][0] + 0.2, LAST + STRAP[0], track_x(5, 0) + 0.145, LAST + STRAP[1])
+via1(track_x(5, 0), LAST + STRAP_Y)
 
 # dummy rows, all terminals on VSS
 for y, side in ((DUMMY_LOW, -1), (DUMMY_HIGH, 1)):
@@ -191,21 +199,21 @@ for y, side in ((DUMMY_LOW, -1), (DUMMY_HIGH, 1)):
             box(POLY, x1, y - 0.65, x2, y)
             contact = (y - 0.56, y - 0.40)
         else:
-            box(POLY, x1, y + 0.3, x2, y + 0.69)
-            contact = (y + 0.45, y + 0.61)
+            box(POLY, x1, y + 0.3, x2, y + STRAP[1] + 0.04)
+            contact = (y + STRAP_Y - 0.08, y + STRAP_Y + 0.08)
         x = x1 + 0.3
         while x + 0.16 <= x2 - 0.3:
             box(CONT, x, contact[0], x + 0.16, contact[1])
             x += 1.0
 box(M1, ARRAY_LEFT, RAIL_VSS[0], ARRAY_RIGHT, DUMMY_LOW + 0.28)
-box(M1, ARRAY_LEFT, DUMMY_HIGH + 0.02, ARRAY_RIGHT, DUMMY_HIGH + 1.8)
+box(M1, ARRAY_LEFT, DUMMY_HIGH + 0.02, ARRAY_RIGHT, DUMMY_HIGH + 2.1)
 
 # substrate ties
 TAP = pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
 x = ARRAY_LEFT + 0.15
 while x < ARRAY_RIGHT - 0.9:
     place(TAP, x, 1.3)
-    place(TAP, x, DUMMY_HIGH + 1.1)
+    place(TAP, x, DUMMY_HIGH + 1.3)
     x += 4.0
 for tie_x in (ARRAY_LEFT + 0.15, MIDDLE_TIE, RIGHT_TIE):
     y = FIRST + 0.5
@@ -224,14 +232,14 @@ for (node, column), (low, high) in spans.items():
     net = branch_nets(branches[column])[node]
     top_y = max(high + 0.295, low + 0.7)
     if column == 0 and node in (2, 5):
-        top_y = LAST + 0.735
+        top_y = LAST + STRAP_Y + 0.145
     box(M2, x - WIRE / 2, low + 0.005, x + WIRE / 2, top_y)
     columns.append((x, top_y, net, node))
     if node not in (1, 4):
-        stubs.append((net, x, low + 0.15, M2, 1))
+        stubs.append((net, x, low + 0.15, M2))
 for x in (ARRAY_LEFT + 0.55,):
-    via1(x, DUMMY_HIGH + 1.5)
-    stubs.append(("VSS", x, DUMMY_HIGH + 1.5, M2, 1))
+    via1(x, DUMMY_HIGH + 1.7)
+    stubs.append(("VSS", x, DUMMY_HIGH + 1.7, M2))
 
 # channel over the array
 CHANNEL_NETS = ["VN", "IREF", "EN", "BR1", "BR2", "BR3", "BR4", "IG", "VP", "VPC", "VNB", "VNBC",
@@ -380,7 +388,7 @@ NMOS_Y = max(ARRAY_TOP, CHANNEL_TOP) + 1.4
 
 def nmos_connect(net, x, y):
     via1(x, y)
-    stubs.append((net, x, y, M2, -1))
+    stubs.append((net, x, y, M2))
 
 
 # A stub keeps clear of every array column that reaches above its track.
@@ -412,7 +420,7 @@ RAIL_VDD = (PMOS_HIGH + 2.6, PMOS_HIGH + 3.6)
 
 def pmos_connect(net, x, y):
     stack(x, y)
-    stubs.append((net, x, y, M4, -1))
+    stubs.append((net, x, y, M4))
 
 
 low_items = [
@@ -464,12 +472,9 @@ for (y1, y2), net in ((RAIL_VSS, "VSS"), (RAIL_VDD, "VDD")):
 # stubs and channel tracks
 def draw_stubs():
     reach = {}
-    for net, x, y, metal, direction in stubs:
+    for net, x, y, metal in stubs:
         ty = track_y[net]
-        if direction > 0:
-            box(metal, x - WIRE / 2, y - 0.145, x + WIRE / 2, ty + 0.145)
-        else:
-            box(metal, x - WIRE / 2, ty - 0.145, x + WIRE / 2, y + 0.145)
+        box(metal, x - WIRE / 2, min(y, ty) - 0.145, x + WIRE / 2, max(y, ty) + 0.145)
         (via2 if metal == M2 else via3)(x, ty)
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
@@ -488,7 +493,7 @@ def draw_stubs():
 def check_stubs():
     for metal in (M2, M4):
         segments = []
-        for net, x, y, layer_index, direction in stubs:
+        for net, x, y, layer_index in stubs:
             if layer_index != metal:
                 continue
             ty = track_y[net]
