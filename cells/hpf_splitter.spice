@@ -8,9 +8,10 @@
 * ff and 70 C, where short wide fingers left it at 34 mV. Longer strings raise it further
 * but carry more channel charge, which kicks VN and IREF at wake-up.
 * The lowest code is one unit, so the unit's own mismatch sets the spread of the f_c
-* ratio. Units are w=0.6u, four times the first units' area. Cascodes stay at w=0.15u,
-* since their share of that spread is small and a larger IREF line would charge more
-* slowly from 10 nA.
+* ratio. Units at w=0.6u (12 um2 a string) keep its mean - 3 sigma above 50 at every
+* corner (Design failures, "f_c ratio under mismatch"). Cascodes stay at w=0.15u, since
+* their share of that spread is small and a larger IREF line would charge more slowly
+* from 10 nA.
 xnrefc_a IREF IREF nrefc1 VSS sg13_lv_nmos w=1.5u l=10u ng=10
 xnrefc_b nrefc1 IREF VN VSS sg13_lv_nmos w=1.5u l=10u ng=10
 xnref_a VN VN nref1 VSS sg13_lv_nmos w=6u l=10u ng=10

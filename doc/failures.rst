@@ -330,3 +330,63 @@ was not counted as caught. The sequencer's bench ended with ``$fatal`` whenever 
 failed, so its command exited non-zero and signoff took the run as giving no figure,
 rather than as a failure count above 0. The bench now prints its counts and ends with
 ``$finish``. In the CI run on commit edc2745 the slip was caught with 21 failures.
+
+f_c ratio under mismatch
+------------------------
+The lowest code is one unit branch, so the f_c ratio carries that unit's mismatch. In
+100 mismatch samples of the ac bench at ff_hot on the extracted core (signoff sim, seeds
+1 to 100) the ratio had a mean of 55.2 and a sigma of 2.09, so mean - 3 sigma was 48.9,
+below the 50 that the ratio must hold. Thirty samples at tt on the same core gave a sigma
+of 3.34 (5.6 %), with ratios from 53.3 to 66.7 (signoff sim, 2026-12-25, commit 052cb05).
+
+To rank the levers we used a proxy deck outside the project: the splitter, pseudo-resistor
+and boost schematics with VB held at 0.35 V by a source, the kit's mismatch sections, and
+each code's stack conductance taken from an AC current into VA. A sample takes under a
+second, and without mismatch the proxy gives ratios of 59.26, 58.38 and 54.42 at tt,
+ss_cold and ff_hot, against 59.27, 58.40 and 54.83 from the ac bench on the extracted
+core. With seeds 1 to 100 at each corner (ngspice, 2026-12-25) it gave mean - 3 sigma of
+47.2 at tt, 45.1 at ss_cold and 47.3 at ff_hot. The spread is largest at ss_cold and tt
+(7.5 and 6.8 % of the mean, against 4.2 % at ff_hot), because there the cascodes hold the
+units well in saturation and a unit's V_th error shows in full. Turning off the mismatch of
+one group of devices after another put 6.6 % of the spread at tt in the unit strings (5.6 %
+in the lowest code's own unit), 1.0 % in the PMOS code mirror, 0.5 % in the pseudo-resistor
+and its gate follower, and under 0.1 % in the reference, switches and bias lines. At ff_hot
+the shares were 4.1, 0.8 and 0.7 %, plus 0.8 % from the bias lines. Most of the last two
+comes from the gate follower and the sink bias line (0.7 and 0.6 % alone), which set the
+replica's V_DS, and at ff_hot that V_DS is too small to saturate the replica at code 0.
+
+The three levers compared as follows.
+
+- Hot leakage into code 0. The splitter delivers the codes in ratio at ff_hot (64.3
+  against 63.9 at tt), so no leakage reaches code 0 there. Code 0's f_c at ff_hot is still
+  about 10 % high for its current. Leakage into VA holds it 1.43 mV below VB, which raises
+  the stack's conductance by exp(1.43 mV / U_T), about 5 %, and the replica's 89 mV of V_DS
+  (3 U_T) leaves it 5 % short of saturation. Both sit in the pseudo-resistor and the boost
+  switch and move ff_hot alone, so this lever was not taken.
+- Inversion level at the highest code. Stack and replica at l=2.5u (half the inversion
+  coefficient) moved the proxy's ratio by +0.6 at tt, +0.8 at ss_cold and -0.1 at ff_hot,
+  where the replica's V_DS fell to 77 mV. At w=0.3u the moves were -1.4, 0 and 0.
+- Unit area. Units and cascodes at 2, 3, 4 and 6 times the area (wider fingers, strings of
+  two) gave mean - 3 sigma of 50.2, 51.6, 52.5 and 53.6 at tt, 48.2, 49.7, 50.7 and 51.8 at
+  ss_cold, and 48.6, 49.4, 50.0 and 50.8 at ff_hot. Four times the area on the units alone,
+  cascodes unchanged, gave 52.5, 50.7 and 49.9.
+
+Only the unit area moves every corner, so we took it. In the first attempt the units,
+reference units and feed units are w=0.6u (four times the area) with the cascodes kept at
+w=0.15u, and the array's row pitch grows from 0.54 to 0.81 um. The nominal ac figures on
+the extracted core hardly moved (fc_ratio 59.27, 58.39 and 54.74, f_c error 14.3 % at tt,
+signoff sim, 2026-12-25). With 100 samples at each corner on commit da85367
+(``python3 scripts/mismatch.py --samples 200 --fc-samples 100``, 2026-12-25) the ratio had
+mean - 3 sigma of 53.19 at tt (mean 59.23, sigma 2.01), 51.32 at ss_cold (58.21, 2.30) and
+50.56 at ff_hot (54.56, 1.33), with no sample below 51. We keep this attempt. The margin
+at ff_hot is thin, and the next step there would be the pseudo-resistor's leakage and
+replica V_DS rather than more unit area, since the other groups leave a floor near 1.3 %.
+
+The change costs area and start-up time. The core grew from 82.2 x 97.6 um to
+82.2 x 122.33 um (10056 um2) and its wiring from 1527 to 1933 fF. The VN line carries four
+times the gate area. In a copy of the startup deck at ff_hot that also wrote out IREF and
+VN, EN's rising edge kicked IREF up by 27 mV against 20 mV before, and both lines were
+still 2.4 mV (VN) and 4.1 mV (IREF) above their final levels 25 us after the edge, against
+1.7 and 3.1 mV before. The supply current's last 5 % follows them, so at ff_hot the startup
+bench took 23.8 us against 18.4 us before, and the core alone 23.4 us against 17.9 us
+(signoff sim and signoff run of signoff/hpf_core.toml, 2026-12-25), against 30 us.
