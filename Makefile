@@ -8,9 +8,12 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-BENCHES := ac wakeup offset supply pdown pdown_blocks servo startup noise thd gateloop
+BENCHES := ac wakeup offset supply pdown pdown_blocks drift servo startup noise thd gateloop
 
-.PHONY: all seq layout test signoff typical seq-sim mismatch crossings layout-png datasheet clean flow
+.PHONY: all seq layout test signoff typical seq-sim mismatch crossings layout-png datasheet clean flow python-packages
+
+# Python packages that the measurement code, the tests and the layout scripts import
+PYTHON_PACKAGES := pytest numpy klayout
 
 all: seq layout
 
@@ -48,7 +51,10 @@ build/seq/hpf_seq_tb.vvp: rtl/hpf_seq.sv tb/hpf_seq_tb.sv
 	mkdir -p build/seq
 	iverilog -g2012 -o $@ tb/hpf_seq_tb.sv rtl/hpf_seq.sv
 
-test: all
+python-packages:
+	python3 -m pip install -q $(PYTHON_PACKAGES)
+
+test: all python-packages
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -59,7 +65,7 @@ signoff: all
 	signoff run signoff/hpf.toml
 
 # the whole circuit at typical, one bench after another
-typical: all
+typical: all python-packages
 	for bench in $(BENCHES); do signoff sim signoff/hpf.toml $$bench --corner tt || exit 1; done
 
 # outside CI: 200 mismatch samples and the range crossings, each writing its doc page
