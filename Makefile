@@ -68,9 +68,10 @@ signoff: all
 typical: all python-packages
 	for bench in $(BENCHES); do signoff sim signoff/hpf.toml $$bench --corner tt || exit 1; done
 
-# outside CI: 200 mismatch samples and the range crossings, each writing its doc page
+# outside CI: mismatch samples (the f_c ratio at three corners, the offset at tt) and the
+# range crossings, each writing its doc page
 mismatch: all
-	python3 scripts/mismatch.py --samples 200 --jobs 8
+	python3 scripts/mismatch.py --samples 200 --fc-samples 100 --jobs 8
 
 crossings: all
 	python3 scripts/crossings.py --jobs 4
