@@ -9,6 +9,7 @@ hpf_logic wake-up sequence at transistor level
 * averaged over 106 to 118 us with the clock still running.
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../build/seq/hpf_seq.spice
 .include ../cells/hpf_logic.spice
@@ -55,40 +56,83 @@ Cbr3 br3 0 10f
 Cbr4 br4 0 10f
 Cready ready 0 10f
 
-* Window edges, relative to EN
-.meas tran boost_rise trig v(en) val={vdd/2} rise=1 targ v(boost) val={vdd/2} rise=1
-.meas tran boost_fall trig v(en) val={vdd/2} rise=1 targ v(boost) val={vdd/2} fall=1
-.meas tran bias_rise trig v(en) val={vdd/2} rise=1 targ v(boost_bias) val={vdd/2} rise=1
-.meas tran bias_fall trig v(en) val={vdd/2} rise=1 targ v(boost_bias) val={vdd/2} fall=1
-.meas tran ready_rise trig v(en) val={vdd/2} rise=1 targ v(ready) val={vdd/2} rise=1
-.meas tran boost_cycles param='(boost_fall - boost_rise) / 1u'
-.meas tran ready_cycles param='(ready_rise - boost_rise) / 1u'
+.tran 200n 120u
+
+.control
+* Every edge time starts at -1 and keeps it if its measure fails, so a missing or
+* misplaced edge leaves its cycle count unprinted instead of printing a wrong one.
+let t_en = -1
+let t_boost_rise = -1
+let t_boost_fall = -1
+let t_bias_rise = -1
+let t_bias_fall = -1
+let t_ready_rise = -1
+run
+
+meas tran vdd_level find v(vdd) at=1u
+let half = vdd_level / 2
+
+* Window edges after EN
+meas tran t_en when v(en)=$&half rise=1
+if t_en > 0
+  meas tran t_boost_rise when v(boost)=$&half rise=1 td=$&t_en
+  meas tran t_boost_fall when v(boost)=$&half fall=1 td=$&t_en
+  meas tran t_bias_rise when v(boost_bias)=$&half rise=1 td=$&t_en
+  meas tran t_bias_fall when v(boost_bias)=$&half fall=1 td=$&t_en
+  meas tran t_ready_rise when v(ready)=$&half rise=1 td=$&t_en
+end
+
+* Cycle counts from the first edge of BOOST
+if (t_en > 0) & (t_boost_rise > t_en)
+  let boost_rise = t_boost_rise - t_en
+  print boost_rise
+  if t_boost_fall > t_boost_rise
+    let boost_cycles = (t_boost_fall - t_boost_rise) / 1u
+    print boost_cycles
+  end
+  if t_bias_rise > t_boost_rise
+    let bias_start_cycles = (t_bias_rise - t_boost_rise) / 1u
+    print bias_start_cycles
+  end
+  if t_bias_fall > t_bias_rise
+    let bias_end_cycles = (t_bias_fall - t_boost_rise) / 1u
+    print bias_end_cycles
+  end
+  if t_ready_rise > t_boost_rise
+    let ready_cycles = (t_ready_rise - t_boost_rise) / 1u
+    print ready_cycles
+  end
+end
 
 * Branch enables
-.meas tran br3_in_boost find v(br3) at=20u
-.meas tran br2_in_settle find v(br2) at=80u
-.meas tran br3_in_settle find v(br3) at=80u
-.meas tran br4_code_step trig v(ctrl2) val={vdd/2} rise=1 targ v(br4) val={vdd/2} td=102u rise=1
+meas tran br3_in_boost find v(br3) at=20u
+meas tran br2_in_settle find v(br2) at=80u
+meas tran br3_in_settle find v(br3) at=80u
+meas tran br4_code_step trig v(ctrl2) val=$&half rise=1 targ v(br4) val=$&half td=102u rise=1
 
 * Outputs in power-down
-.meas tran outputs_low_start max par('v(boost)+v(boost_bias)+v(br1)+v(br2)+v(br3)+v(br4)+v(ready)') from=0.1u to=5u
-.meas tran outputs_low_end max par('v(boost)+v(boost_bias)+v(br1)+v(br2)+v(br3)+v(br4)+v(ready)') from=104.5u to=120u
+let outputs = v(boost) + v(boost_bias) + v(br1) + v(br2) + v(br3) + v(br4) + v(ready)
+meas tran outputs_low_start max outputs from=0.1u to=5u
+meas tran outputs_low_end max outputs from=104.5u to=120u
 
 * Wake-up and shut-down
-.meas tran reset_release trig v(en) val={vdd/2} rise=1 targ v(x1.rst_n) val={vdd/2} rise=1
-.meas tran vddl_settle trig v(en) val={vdd/2} rise=1 targ v(x1.vddl) val={0.99*vdd} rise=1
-.meas tran vddl_off trig v(en) val={vdd/2} fall=1 targ v(x1.vddl) val={0.1*vdd} fall=1
+let vddl_high = 0.99 * vdd_level
+let vddl_low = 0.1 * vdd_level
+meas tran reset_release trig v(en) val=$&half rise=1 targ v(x1.rst_n) val=$&half rise=1
+meas tran vddl_settle trig v(en) val=$&half rise=1 targ v(x1.vddl) val=$&vddl_high rise=1
+meas tran vddl_off trig v(en) val=$&half fall=1 targ v(x1.vddl) val=$&vddl_low fall=1
 
 * Supply
-.meas tran vddl_min min v(x1.vddl) from=7u to=104u
-.meas tran vddl_droop param='vdd - vddl_min'
-.meas tran vddl_run avg v(x1.vddl) from=7u to=104u
-.meas tran header_drop param='vdd - vddl_run'
-.meas tran i_run avg i(vsense) from=7u to=104u
-.meas tran i_supply_peak max i(vsense) from=7u to=104u
-.meas tran i_standby avg i(vsense) from=106u to=118u
-.meas tran i_standby_start avg i(vsense) from=0.5u to=4.5u
-
-.tran 200n 120u
+meas tran vddl_min min v(x1.vddl) from=7u to=104u
+let vddl_droop = vdd_level - vddl_min
+print vddl_droop
+meas tran vddl_run avg v(x1.vddl) from=7u to=104u
+let header_drop = vdd_level - vddl_run
+print header_drop
+meas tran i_run avg i(vsense) from=7u to=104u
+meas tran i_supply_peak max i(vsense) from=7u to=104u
+meas tran i_standby avg i(vsense) from=106u to=118u
+meas tran i_standby_start avg i(vsense) from=0.5u to=4.5u
+.endc
 
 .end

@@ -1,0 +1,137 @@
+hpf_logic start-up from a supply ramp with EN tied high
+
+* Conventions
+* VDD ramps from 0 in 100 us. EN is tied to VDD and CLK runs from the start, its
+* high level following VDD, with edges at 0.5 us + n us. Cycles are counted from
+* the first CLK edge after RST_N rises for the last time.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include ../build/seq/hpf_seq.spice
+.include ../cells/hpf_logic.spice
+
+.param vdd=1.2
+
+* Solver
+.option method=gear abstol=1e-14 trtol=1
+.option num_threads=1
+
+* Step grid, as in the sequencer's own deck
+Vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 520n 0
++ 525n 1m 530n 0 535n 1m 540n 0 985n 1m 990n 0 995n 1m 1000n 0 1005n 1m 1010n 0 1015n 1m
++ 1020n 0 1025n 1m 1030n 0 1035n 1m 1040n 0) r=40n
+Rgrid grid 0 1g
+
+* Supply and stimulus
+Vdd vdd 0 pwl(0 0 100u {vdd})
+Vsense vdd vdd_logic 0
+* EN through the controller's output and its wiring. With 1 kOhm and no load the
+* solver stopped on node en as the reset detector flipped, at every tolerance tried.
+Ren vdd en 1k
+Cen en 0 1p
+Vphase phase 0 pwl(0 0 0.5u 0 0.501u 1 1u 1 1.001u 0 1.5u 0) r=0.5u
+Bclk clk_source 0 v=v(vdd)*v(phase)
+Rclk clk_source clk 1k
+Rctrl0 ctrl0 0 1k
+Rctrl1 ctrl1 0 1k
+Rctrl2 ctrl2 0 1k
+
+* Device under test
+X1 vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boost_bias br1 br2 br3 br4 ready hpf_logic
+
+* Output loads
+Cboost boost 0 10f
+Cbias boost_bias 0 10f
+Cbr1 br1 0 10f
+Cbr2 br2 0 10f
+Cbr3 br3 0 10f
+Cbr4 br4 0 10f
+Cready ready 0 10f
+
+* Flip-flop preset
+* A flip-flop powers up in whatever state its mismatch favours. We pick the worst
+* one, a finished wake-up (active and READY set, count at 96), and hold both
+* storage nodes of each latch there through 10 kOhm until VDD reaches about
+* 0.3 V, when the latches hold it themselves. .ic does not do this: with VDD at 0
+* the preset charge leaks off in the first microseconds at ff, 70 C.
+* Instances in hpf_seq: X30 active, X31 to X37 count[0] to count[6], X38 READY.
+Spreset_active_m x1.xseq.x30.net4 vdd preset 0 preset_switch
+Spreset_active_mb x1.xseq.x30.net6 0 preset 0 preset_switch
+Spreset_active_s x1.xseq.x30.net5 vdd preset 0 preset_switch
+Spreset_active_sb x1.xseq.x30.net2 0 preset 0 preset_switch
+Spreset_count0_m x1.xseq.x31.net4 0 preset 0 preset_switch
+Spreset_count0_mb x1.xseq.x31.net6 vdd preset 0 preset_switch
+Spreset_count0_s x1.xseq.x31.net5 0 preset 0 preset_switch
+Spreset_count0_sb x1.xseq.x31.net2 vdd preset 0 preset_switch
+Spreset_count1_m x1.xseq.x32.net4 0 preset 0 preset_switch
+Spreset_count1_mb x1.xseq.x32.net6 vdd preset 0 preset_switch
+Spreset_count1_s x1.xseq.x32.net5 0 preset 0 preset_switch
+Spreset_count1_sb x1.xseq.x32.net2 vdd preset 0 preset_switch
+Spreset_count2_m x1.xseq.x33.net4 0 preset 0 preset_switch
+Spreset_count2_mb x1.xseq.x33.net6 vdd preset 0 preset_switch
+Spreset_count2_s x1.xseq.x33.net5 0 preset 0 preset_switch
+Spreset_count2_sb x1.xseq.x33.net2 vdd preset 0 preset_switch
+Spreset_count3_m x1.xseq.x34.net4 0 preset 0 preset_switch
+Spreset_count3_mb x1.xseq.x34.net6 vdd preset 0 preset_switch
+Spreset_count3_s x1.xseq.x34.net5 0 preset 0 preset_switch
+Spreset_count3_sb x1.xseq.x34.net2 vdd preset 0 preset_switch
+Spreset_count4_m x1.xseq.x35.net4 0 preset 0 preset_switch
+Spreset_count4_mb x1.xseq.x35.net6 vdd preset 0 preset_switch
+Spreset_count4_s x1.xseq.x35.net5 0 preset 0 preset_switch
+Spreset_count4_sb x1.xseq.x35.net2 vdd preset 0 preset_switch
+Spreset_count5_m x1.xseq.x36.net4 vdd preset 0 preset_switch
+Spreset_count5_mb x1.xseq.x36.net6 0 preset 0 preset_switch
+Spreset_count5_s x1.xseq.x36.net5 vdd preset 0 preset_switch
+Spreset_count5_sb x1.xseq.x36.net2 0 preset 0 preset_switch
+Spreset_count6_m x1.xseq.x37.net4 vdd preset 0 preset_switch
+Spreset_count6_mb x1.xseq.x37.net6 0 preset 0 preset_switch
+Spreset_count6_s x1.xseq.x37.net5 vdd preset 0 preset_switch
+Spreset_count6_sb x1.xseq.x37.net2 0 preset 0 preset_switch
+Spreset_ready_m x1.xseq.x38.net4 vdd preset 0 preset_switch
+Spreset_ready_mb x1.xseq.x38.net6 0 preset 0 preset_switch
+Spreset_ready_s x1.xseq.x38.net5 vdd preset 0 preset_switch
+Spreset_ready_sb x1.xseq.x38.net2 0 preset 0 preset_switch
+Vpreset preset 0 pwl(0 1 30u 1 30.1u 0)
+.model preset_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15
+
+.tran 200n 185u
+
+.control
+* Each time starts at -1 and keeps it if its measure fails, so a missing edge
+* prints no cycle count instead of a wrong one.
+let t_release = -1
+let t_edge = -1
+let t_boost_rise = -1
+let t_boost_fall = -1
+let t_ready = -1
+run
+
+meas tran vdd_end find v(vdd) at=150u
+let half = vdd_end / 2
+
+* Reset release and the first clock edge after it
+meas tran t_release when v(x1.rst_n)=$&half rise=last
+if t_release > 0
+  meas tran t_edge when v(clk)=$&half rise=1 td=$&t_release
+  meas tran vddl_at_release find v(x1.vddl) at=$&t_release
+  meas tran ready_at_release find v(ready) at=$&t_release
+  meas tran t_boost_rise when v(boost)=$&half rise=1 td=$&t_release
+  meas tran t_boost_fall when v(boost)=$&half fall=1 td=$&t_release
+  meas tran t_ready when v(ready)=$&half rise=1 td=$&t_release
+  let release_us = t_release / 1u
+  print release_us
+end
+
+* Cycle counts
+if (t_edge > t_release) & (t_boost_rise > t_release) & (t_boost_fall > t_boost_rise)
+  let boost_cycles = (t_boost_fall - t_edge) / 1u
+  print boost_cycles
+end
+if (t_edge > t_release) & (t_ready > t_edge)
+  let ready_cycles = (t_ready - t_edge) / 1u
+  print ready_cycles
+end
+.endc
+
+.end
