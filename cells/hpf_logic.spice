@@ -34,10 +34,32 @@ Xclk_nand CLK_N EN CLK READY_N VDD VSS sg13g2_nand3_1
 Xclk_inv CLK_G CLK_N VDDL VSS sg13g2_inv_1
 Xready_inv READY_N READY VDDL VSS sg13g2_inv_1
 
+* Supply detector
+* A latch on VDDL that comes up with POR_N low and flips once the hv NMOS beats
+* the pull-up, at 0.69 to 0.87 V of VDDL. It looks at VDDL and not at EN, so a
+* supply ramp with EN already high still resets the flops. After the flip it
+* draws only leakage, and with VDDL off nothing.
+* Sense: thick oxide, so its threshold stays well above the lv PMOS and the
+* pull-up wins at any VDDL below the trip; 2u/0.5u sets the trip.
+XMpor_sense POR_X VDDL VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+* Pull-up: outdrives sense and hold below the trip at ff, 70 C; off after the flip.
+XMpor_pullup POR_X POR_N VDDL VDDL sg13_lv_pmos w=0.5u l=0.5u ng=1
+* Hold: thick oxide, because an lv gate of 1.5 um2 leaked 1.4 nA at tt and its
+* low threshold tipped the latch before it had gain. Minimum hv width.
+XMpor_hold POR_X POR_N VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+* Output inverter: weak PMOS, strong NMOS, so POR_N starts low.
+XMpor_inv_p POR_N POR_X VDDL VDDL sg13_lv_pmos w=0.15u l=2u ng=1
+XMpor_inv_n POR_N POR_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Start-up caps, 20 fF each: at ss, 0 C the devices leak so little that the
+* NAND's overlap capacitance alone set POR_N during a ramp and the latch came up
+* flipped. MIM, so they leak nothing.
+XCpor_up POR_X VDDL cap_cmim w=3.65u l=3.65u
+XCpor_down POR_N VSS cap_cmim w=3.65u l=3.65u
+
 * Reset qualifier
-* RST holds the flops and clamps until VDDL passes the NAND threshold. The
-* inverter is on VDDL for the same reason as in the clock gate.
-Xrst_nand RST VDDL EN VDD VSS sg13g2_nand2_1
+* RST holds the flops and clamps until EN is high and the detector has flipped.
+* The inverter is on VDDL for the same reason as in the clock gate.
+Xrst_nand RST POR_N EN VDD VSS sg13g2_nand2_1
 Xrst_inv RST_N RST VDDL VSS sg13g2_inv_1
 
 * Sequencer
