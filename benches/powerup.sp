@@ -26,10 +26,7 @@ Rgrid grid 0 1g
 * Supply and stimulus
 Vdd vdd 0 pwl(0 0 100u {vdd})
 Vsense vdd vdd_logic 0
-* EN through the controller's output and its wiring. With 1 kOhm and no load the
-* solver stopped on node en as the reset detector flipped, at every tolerance tried.
 Ren vdd en 1k
-Cen en 0 1p
 Vphase phase 0 pwl(0 0 0.5u 0 0.501u 1 1u 1 1.001u 0 1.5u 0) r=0.5u
 Bclk clk_source 0 v=v(vdd)*v(phase)
 Rclk clk_source clk 1k
@@ -95,7 +92,10 @@ Spreset_ready_sb x1.xseq.x38.net2 0 preset 0 preset_switch
 Vpreset preset 0 pwl(0 1 30u 1 30.1u 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15
 
-.tran 200n 185u
+* The step is capped at 10 ns. With the 200 ns cap of the sequencer's own deck the
+* solver stopped with 'timestep too small' as the reset detector flipped, at every
+* tolerance tried, and a 50 ns cap stopped too.
+.tran 200n 185u 0 10n
 
 .control
 * Each time starts at -1 and keeps it if its measure fails, so a missing edge

@@ -36,14 +36,15 @@ Xready_inv READY_N READY VDDL VSS sg13g2_inv_1
 
 * Supply detector
 * A latch on VDDL that comes up with POR_N low and flips once the hv NMOS beats
-* the pull-up, at 0.69 to 0.87 V of VDDL. It looks at VDDL and not at EN, so a
+* the pull-up, at 0.68 to 0.82 V of VDDL. It looks at VDDL and not at EN, so a
 * supply ramp with EN already high still resets the flops. After the flip it
 * draws only leakage, and with VDDL off nothing.
 * Sense: thick oxide, so its threshold stays well above the lv PMOS and the
-* pull-up wins at any VDDL below the trip; 2u/0.5u sets the trip.
-XMpor_sense POR_X VDDL VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+* pull-up wins at any VDDL below the trip. Its ratio to the pull-up sets the trip,
+* and both are small, so the two draw under 0.7 uA while they fight near it.
+XMpor_sense POR_X VDDL VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
 * Pull-up: outdrives sense and hold below the trip at ff, 70 C; off after the flip.
-XMpor_pullup POR_X POR_N VDDL VDDL sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMpor_pullup POR_X POR_N VDDL VDDL sg13_lv_pmos w=0.15u l=5u ng=1
 * Hold: thick oxide, because an lv gate of 1.5 um2 leaked 1.4 nA at tt and its
 * low threshold tipped the latch before it had gain. Minimum hv width.
 XMpor_hold POR_X POR_N VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
