@@ -110,6 +110,19 @@ BOOST, BOOST_BIAS and BR are internal to the IP. In power-down the supply curren
 below 20 nA at every corner with CLK running, and VA keeps the charge of Cin, so a
 wake-up starts from wherever the electrode has moved the input.
 
+At power-up a supply detector on the sequencer's switched supply holds the sequencer in
+reset until that supply passes 0.68 to 0.82 V, whatever the level of EN. A controller
+may therefore tie EN high while VDD ramps, as long as VDD rises from 0 to its final
+value within 100 us with CLK running. The wake-up then starts at the first clock edge
+after the detector releases, with the usual 64 cycles of BOOST and READY at cycle 96.
+For example, in a 100 us ramp to 1.2 V the reset releases after 63.9 us at tt, at 0.76
+V, and READY rises 96 cycles later. In such a ramp BOOST_BIAS, the second half of the
+boost, starts after VDD has reached 1.08 V at every corner. With a slower ramp it would
+not, and the whole circuit has not been simulated through a ramp, so EN must then be
+held low until VDD is within its range. On a wake-up from power-down the detector adds
+29 to 72 ns to the reset's release after EN. These figures come from the powerup and
+seq_tran benches at tt, ss_cold and ff_hot (signoff sim, 2026-12-25).
+
 Codes
 -----
 

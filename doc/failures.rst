@@ -330,3 +330,66 @@ was not counted as caught. The sequencer's bench ended with ``$fatal`` whenever 
 failed, so its command exited non-zero and signoff took the run as giving no figure,
 rather than as a failure count above 0. The bench now prints its counts and ends with
 ``$finish``. In the CI run on commit edc2745 the slip was caught with 21 failures.
+
+Reset lost with EN high at power-up
+-----------------------------------
+The sequencer's reset was RST = NAND(VDDL, EN). With EN already high while VDD ramps,
+VDDL follows VDD through the header and RST never asserts, so the flip-flops keep
+whatever state they powered up in. The powerup bench (VDD from 0 in 100 us, EN tied to
+VDD, CLK running, flip-flops preset to a finished wake-up) shows it on that design at
+tt, ss_cold and ff_hot (signoff sim, 2026-12-25). RST_N rose with VDDL at 50.1 us, READY
+was already high there and stopped the clock, and BOOST never rose, so the bench printed
+no cycle count at any corner. A supply detector on VDDL now holds RST until VDDL is up,
+and the NAND takes its output in place of VDDL. The same bench then gives BOOST 64
+cycles and READY at cycle 96 at every corner, with the reset released at 0.76 V (tt),
+0.82 V (ss_cold) and 0.68 V (ff_hot) of VDDL.
+
+Flip-flop preset by .ic
+-----------------------
+The powerup bench first set the flip-flops' storage nodes with .ic. With VDD at 0 at
+that instant the preset is only charge on the nodes. In hand ngspice runs of the first
+40 us of the ramp on the old reset (2026-12-25) the state held at tt, but at ff_hot the
+charge leaked off, READY had fallen by 26 us and the count moved. The bench now holds
+both storage nodes of every latch through 10 kOhm switches while VDD ramps. Released at
+20 us, the state held at tt and ff_hot but not at ss_cold, where READY had fallen by the
+time the reset released and the counter ran from its power-up state, giving READY after
+85 cycles (signoff sim, 2026-12-25). Released at 30 us (about 0.3 V) it holds at all
+three corners.
+
+Supply detector tipped at the start of a ramp
+---------------------------------------------
+The first detector was a latch whose PMOS pull-up fought a stack of two lv NMOS. Driven
+alone by a 100 us ramp (hand ngspice runs, 2026-12-25), it flipped at VDDL 0.31 V at tt
+and 0.12 V at ff_hot, long before the logic is reliable. The lv NMOS threshold sits
+about 0.14 V below the lv PMOS's, so in weak inversion the pull-down won, and an lv hold
+device on the latch tipped it before it had gain. With a single hv NMOS as the sense
+device and an hv hold device the same runs flipped at 0.77 V (tt), 0.85 V (ss_cold) and
+0.68 V (ff_hot). An lv hold device of 0.15 x 10 um had also leaked 1.4 nA of gate
+current at tt once the latch had flipped.
+
+In the powerup bench at ss_cold that detector still came up flipped (signoff sim,
+2026-12-25). There the devices leak so little that the overlap capacitance of the reset
+NAND set POR_N at about 0.18 V while the header was still off, and when VDDL came up the
+latch went the wrong way. The reset released at VDDL 0.54 V with the flip-flops not
+reset, and READY came after 90 cycles. 20 fF MIM caps from POR_X to VDDL and from POR_N
+to VSS now set the start state, and the bench passes at all three corners.
+
+Solver stops at the detector's flip
+-----------------------------------
+The first powerup runs with the detector stopped with 'timestep too small' as the latch
+began to flip, at 67.8 us at tt and 54.9 us at ff_hot (signoff sim, 2026-12-25). ngspice
+named node en, which is tied to VDD through 1 kOhm, and in other variants node clk or a
+node inside a driver of EN, all of them nodes behind a resistor with only gate load.
+Default abstol or trtol, trap, itl4=100, gmin=1e-10, KLU, maxord=2, vntol=1e-5 and a
+grid of breakpoints every 20 ns around the flip all stopped there (hand ngspice runs at
+tt and ff_hot, 2026-12-25). Removing the decap or the flip-flops let the run through,
+and so did rshunt=1e10, which we do not use because its 0.1 nA a volt on every node
+would swamp the leakage that sets the latch's start state at ss, 0 C. A cap on the
+largest step of 20 ns or 10 ns ran through where 50 ns still stopped, so the powerup
+bench caps the step at 10 ns. That costs about three times the run time of a 200 ns cap.
+
+The pull-up and sense devices were first 0.5 x 0.5 um and 2 x 0.5 um. Near the trip they
+fought with up to 8.5 uA (detector alone at ss, 0 C), and in the powerup bench at ff_hot
+VDDL sat 0.1 V below VDD at the flip, the drop of that current in the header. At 0.15 x
+5 um and 0.3 x 2 um the fight stays under 0.7 uA, with the trip at 0.76 V (tt), 0.83 V
+(ss_cold) and 0.68 V (ff_hot) in the same runs of the detector alone.
