@@ -368,11 +368,12 @@ device and an hv hold device the same runs flipped at 0.77 V (tt), 0.85 V (ss_co
 current at tt once the latch had flipped.
 
 In the powerup bench at ss_cold that detector still came up flipped (signoff sim,
-2026-12-25). There the devices leak so little that the overlap capacitance of the reset
-NAND set POR_N at about 0.18 V while the header was still off, and when VDDL came up the
-latch went the wrong way. The reset released at VDDL 0.54 V with the flip-flops not
-reset, and READY came after 90 cycles. 20 fF MIM caps from POR_X to VDDL and from POR_N
-to VSS now set the start state, and the bench passes at all three corners.
+2026-12-25). There the devices leak so little that POR_N rose with the NAND's output RST
+to about 0.18 V while the header was still off, which we read as coupling through the
+NAND's overlap capacitance, and when VDDL came up the latch went the wrong way. The
+reset released at VDDL 0.54 V with the flip-flops not reset, and READY came after 90
+cycles. 20 fF MIM caps from POR_X to VDDL and from POR_N to VSS now set the start state,
+and the bench passes at all three corners.
 
 Solver stops at the detector's flip
 -----------------------------------
