@@ -17,11 +17,21 @@ hpf_logic start-up from a supply ramp with EN tied high
 .option method=gear abstol=1e-14 trtol=1
 .option num_threads=1
 
-* Step grid, as in the sequencer's own deck
-Vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 520n 0
-+ 525n 1m 530n 0 535n 1m 540n 0 985n 1m 990n 0 995n 1m 1000n 0 1005n 1m 1010n 0 1015n 1m
-+ 1020n 0 1025n 1m 1030n 0 1035n 1m 1040n 0) r=40n
+* Step grid
+* Two breakpoints ahead of each clock edge, as in the wakeup bench.
+Vgrid grid 0 pwl(0 0 40n 0 490n 1m 495n 0 990n 1m 995n 0 1040n 0) r=40n
 Rgrid grid 0 1g
+
+* Step limit while the reset detector can flip
+* The solver stops with 'timestep too small' as the detector flips, at every tolerance
+* tried, unless the step stays short there (a 20 ns cap served, a 50 ns one did not).
+* A 1 MHz sine on a capacitor of its own holds the step short by truncation error from
+* 25 to 90 us, where the preset lets go and the detector flips at every corner, and a
+* second sine cancels it from 90 us on, so the count runs with the usual steps. Neither
+* touches the circuit.
+Vaid_on aid_on 0 sin(0 1 1meg 25u)
+Vaid_off aid aid_on sin(0 -1 1meg 90u)
+Caid aid 0 1p
 
 * Supply and stimulus
 Vdd vdd 0 pwl(0 0 100u {vdd})
@@ -92,10 +102,7 @@ Spreset_ready_sb x1.xseq.x38.net2 0 preset 0 preset_switch
 Vpreset preset 0 pwl(0 1 30u 1 30.1u 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15
 
-* The step is capped at 10 ns. With the 200 ns cap of the sequencer's own deck the
-* solver stopped with 'timestep too small' as the reset detector flipped, at every
-* tolerance tried, and a 50 ns cap stopped too.
-.tran 200n 185u 0 10n
+.tran 200n 185u
 
 .control
 * Each time starts at -1 and keeps it if its measure fails, so a missing edge
@@ -105,7 +112,12 @@ let t_edge = -1
 let t_boost_rise = -1
 let t_boost_fall = -1
 let t_ready = -1
+* trtol=1 through the ramp and the detector's flip, 3 for the count, as in the wakeup bench
+stop when time > 90u
 run
+option trtol=3
+delete all
+resume
 
 meas tran vdd_end find v(vdd) at=150u
 let half = vdd_end / 2

@@ -21,15 +21,12 @@ hpf_logic wake-up sequence at transistor level
 .option num_threads=1
 
 * Step grid
-* Its corners are breakpoints every 5 ns from 15 ns before to 40 ns after each
-* clock edge and around the CTRL step and EN fall, so the step is short only there.
-* With a plain 50 ns cap and no grid the solver stops at a clock edge with
-* 'timestep too small' at any tolerance, and a plain 5 ns cap is twice as slow.
-Vgrid grid 0 pwl(0 0 40n 0 485n 1m 490n 0 495n 1m 500n 0 505n 1m 510n 0 515n 1m 520n 0
-+ 525n 1m 530n 0 535n 1m 540n 0 985n 1m 990n 0 995n 1m 1000n 0 1005n 1m 1010n 0 1015n 1m
-+ 1020n 0 1025n 1m 1030n 0 1035n 1m 1040n 0) r=40n
+* Two breakpoints ahead of each clock edge, 5 ns steps around EN's rise, the CTRL step
+* and EN's fall, and the tolerances switched after EN, all as in the wakeup bench.
+Vgrid grid 0 pwl(0 0 40n 0 490n 1m 495n 0 990n 1m 995n 0 1040n 0) r=40n
 Rgrid grid 0 1g
-Vgrid_events events 0 pwl(0 0 102.685u 0 102.69u 1m 102.695u 0 102.7u 1m 102.705u 0 102.71u 1m
+Vgrid_events events 0 pwl(0 0 4.985u 0 4.99u 1m 4.995u 0 5u 1m 5.005u 0 5.01u 1m 5.015u 0
++ 5.02u 1m 5.025u 0 5.03u 1m 5.035u 0 5.04u 1m 102.685u 0 102.69u 1m 102.695u 0 102.7u 1m 102.705u 0 102.71u 1m
 + 102.72u 0 102.73u 1m 102.74u 0 104.185u 1m 104.19u 0 104.195u 1m 104.2u 0 104.205u 1m
 + 104.21u 0 104.22u 1m 104.23u 0 104.24u 1m)
 Rgrid_events events 0 1g
@@ -67,7 +64,11 @@ let t_boost_fall = -1
 let t_bias_rise = -1
 let t_bias_fall = -1
 let t_ready_rise = -1
+stop when time > 6u
 run
+option trtol=3
+delete all
+resume
 
 meas tran vdd_level find v(vdd) at=1u
 let half = vdd_level / 2

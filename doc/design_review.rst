@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work began, in readings that worked concrete cases
 through it by hand and by arithmetic on the kit's data. A second reading of the plan
-added two cases (C1 and C2). Each finding below names the run or test that covers it
-in this project. Where the circuit moved away from the plan, the Design failures page says why.
+added two cases (C1 and C2). Reviews of the first whole circuit (D1 to D10) and of the
+drawn core, the model and the flow (E1 to E7) followed. Each finding below names the run
+or test that covers it in this project. Where the circuit moved away from the plan, the Design failures page says why.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +208,64 @@ b153b29, stand beside them in the README's table.
      - model used outside its fit
      - xppc is two l=10u devices in series and the boost sink has seven 10 um fingers.
      - tests/test_model_range.py reads every lv device of the cells
+   * - E1
+     - The wake-up figure judged only VA - VB and VB's level, so a sequencer that stopped
+       counting, with BOOST stuck high, would have read as a fast wake-up. The gate-level
+       sequencer's 64 and 96 cycles were checked at no corner in CI.
+     - the wake-up row could not see a dead sequencer
+     - Every wake-up run writes CLK, BOOST and READY, and its figure counts only when
+       BOOST lasts 64 cycles and READY rises 96 cycles after the first counted edge,
+       within one cycle. The sequencer's transistor bench runs at every corner, with a
+       planted slip in the gate netlist's SPICE wrapper (BOOST and BOOST_BIAS swapped).
+     - project rows wakeup_boost_cycles and wakeup_ready_cycles (every wake-up run),
+       seq_boost_cycles, seq_ready_cycles, seq_bias_start_cycles and seq_bias_end_cycles
+       (seq_tran, every corner); fault boost_ports_swapped
+   * - E2
+     - With EN high while VDD ramps, RST = NAND(VDDL, EN) never asserted and the
+       flip-flops kept their power-up states.
+     - READY over a dead output after some power-ups
+     - A latch on VDDL holds the reset until VDDL passes 0.68 to 0.87 V, whatever EN
+       does. The datasheet gives the power-up rule.
+     - project rows powerup_boost_cycles and powerup_ready_cycles (powerup bench, 100 us
+       ramp from the worst flip-flop state, every corner)
+   * - E3
+     - The model's K was fitted at the middle code, where the model row judges it, and
+       the wiring was a typed constant.
+     - the model row could not fail where it was judged
+     - K is a law of the code current fitted at codes 0, 1, 3 and 4, and the wiring on
+       OUT is read from the netlists. The f_c budget names each term as fitted or
+       predicted.
+     - model row; project rows model_code0 to model_code4 and model_fc_ratio (at most 5 %,
+       every corner)
+   * - E4
+     - fc_ratio carries one unit's mismatch, and 100 samples at ff_hot gave mean - 3 sigma
+       of 48.9.
+     - fc_ratio yield about 99 %
+     - Units, reference units and feed units at four times the area (w=0.6u). The core
+       grew to 10056 um2.
+     - ``make mismatch``, the Mismatch page (100 samples at each of tt, ss_cold and ff_hot)
+   * - E5
+     - The seven whole-circuit transients took 950 to 1070 s each on 8 cores, over half of
+       sign-off's 30 minutes a run.
+     - threatened every landing on a 2-core machine
+     - A DC operating point with VA held at its offset, EN at 2 us, two breakpoints ahead
+       of each clock edge instead of 24 a cycle, and trtol 3 once the header is up. KLU
+       gave 5.5 % and was not taken.
+     - run times and CI times on 8 and 2 cores in the README; Design failures page,
+       "Whole-circuit run time with the core extracted"
+   * - E6
+     - VA falls toward VSS in power-down, in about 20 ms at ff_hot by the review's estimate,
+       and no wake-up case started from VSS.
+     - a patch wakes from VA near VSS
+     - The wake-up bench sets VA at the operating point, so one deck covers +-200 mV and
+       VA at VSS. The drift bench measures VA's leakage in power-down, and the datasheet
+       gives the drift at each corner.
+     - project row wakeup_vss (every corner); drift bench
+   * - E7
+     - The THD bench drove a fixed 77 Hz, the wake-up step set VA about 197 mV off, the
+       pdown bench copied the top cell by hand, and the datasheet gave two IREF voltages.
+     - figures at the wrong condition
+     - THD is driven at ten times the corner's measured f_c, VA is set exactly by ``.ic``,
+       a test holds the pdown bench's copy to the top cell, and the datasheet gives one
+       IREF figure.
+     - thd stretch row; wakeup rows (``va_start``); tests/test_pdown_copy.py; datasheet
