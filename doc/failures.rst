@@ -512,3 +512,23 @@ fought with up to 8.5 uA (detector alone at ss, 0 C), and in the powerup bench a
 VDDL sat 0.1 V below VDD at the flip, the drop of that current in the header. At 0.15 x
 5 um and 0.3 x 2 um the fight stays under 0.7 uA, with the trip at 0.76 V (tt), 0.83 V
 (ss_cold) and 0.68 V (ff_hot) in the same runs of the detector alone.
+
+Sequencer and power-up benches at the wake-up's settings
+--------------------------------------------------------
+With the full step grid the sequencer's own deck took about 5 minutes a corner and the
+power-up bench, with its 10 ns step cap, about 7, and the planted gate-level slip reruns
+the sequencer's deck at three corners. Both decks now use the wakeup bench's two
+breakpoints ahead of each clock edge, 5 ns breakpoints around EN, and trtol 3 after the
+header is up. The sequencer's deck then took about 3 minutes a corner with every window at
+its cycle count (signoff sim, 2026-12-25, three corners side by side). Its averaged logic
+current moved, 311.9 nA at tt against 323.3 nA at trtol 1 with the full
+grid, and its standby figure went from 0.223 to 0.183 nA, so the looser truncation error
+shows in a current averaged over clock edges. Neither figure is a row. The wake-up settling
+times agreed to 1 ns and the supply row, which averages a stopped clock, to 0.1 nA.
+
+In the power-up bench a 10 ns cap carried the detector's flip, and without a cap the tt run
+went through too (ngspice, 2026-12-25, 6 minutes). With no cap and the two-breakpoint grid
+at all three corners, ff_hot stopped where the flip-flop preset lets go at 30 us. A 1 MHz
+sine on a capacitor of its own now holds the step short from 25 to 90 us by truncation
+error, and a second, opposite sine cancels it from 90 us on. The three corners then gave
+BOOST 64 and READY 96 cycles in about 4.5 minutes each (signoff sim, 2026-12-25).
