@@ -45,7 +45,7 @@ Ports
    * - IREF
      - input
      - 10 nA
-     - sourced into the pin, returns to VSS in every mode (pin at 0.17 V, tt)
+     - sourced into the pin, returns to VSS in every mode (pin at 0.278 V, tt)
    * - EN
      - input
      - logic
@@ -107,8 +107,38 @@ Modes
      - filter output
 
 BOOST, BOOST_BIAS and BR are internal to the IP. In power-down the supply current is
-below 20 nA at every corner with CLK running, and VA keeps the charge of Cin, so a
-wake-up starts from wherever the electrode has moved the input.
+below 20 nA at every corner with CLK running. VA keeps the charge of Cin only for a
+while, because the stack and the boost switch leak toward VSS with VB near VSS. The
+table gives the drift from VCM and the time for VA to fall from VCM to 50 mV, from the
+drift bench (signoff sim, 2026-12-25, commit c3f53cd), which holds VA with a source and
+reads its current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance on VA
+     - Drift at VCM
+     - Drift at 50 mV
+     - VCM to 50 mV
+   * - tt
+     - 20.3 pF
+     - 2.24 mV/ms
+     - 1.80 mV/ms
+     - 141 ms
+   * - ss_cold
+     - 22.3 pF
+     - 0.030 mV/ms
+     - 0.024 mV/ms
+     - 10.6 s
+   * - ff_hot
+     - 18.3 pF
+     - 135 mV/ms
+     - 103 mV/ms
+     - 2.3 ms
+
+A wake-up therefore starts from wherever the input and the leakage have left VA. The
+wake-up rows cover VA 200 mV above and below VCM and VA at VSS at every corner.
 
 At power-up a supply detector on the sequencer's switched supply holds the sequencer in
 reset until that supply passes 0.68 to 0.82 V, whatever the level of EN. A controller
@@ -183,7 +213,11 @@ figures come from the CI run of 2026-12-25 on commit 60b7b3f, before the core wa
 The extracted and model figures come from the CI run of 2026-12-25 on commit b153b29, in
 which every bench simulates the core's extracted netlist (C-only) with the boost switch
 and the sequencer as schematics, and the model and mixed benches fit the model's card at
-each corner from the same netlists. The CI run on commit edc2745 gave the same figures. A dash marks a figure that the model does not make. Corners are
+each corner from the same netlists. The CI run on commit edc2745 gave the same figures. A dash marks a figure that the model does not make.
+Since then the splitter's units grew to four times their area and the sequencer got its
+supply detector. The README's results table gives every row from the CI run on commit
+c3f53cd, which includes both, and the new rows (wake-up from VSS, the sequencer's windows
+and the power-up). Corners are
 tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
 passives bcs).
 
@@ -316,8 +350,7 @@ at cycle 96, and VA stays within 0.1 mV of VB at every code after READY.
 In that run the model took one K, fitted at the middle code, so it read up to 6 % high at
 code 4 and up to 5 % low at code 0, while K from the block runs went from 81.8 at code 0 to
 88.1 at code 4 at tt. The card now carries K as a law of the code current, and the section
-"Behavioural model" gives the model against the transistors at every code. The code currents are 0.99, 2.98, 7.94, 23.8 and 63.5 nA at tt, and V(IREF) is 299,
-499 and 88 mV at tt, ss_cold and ff_hot.
+"Behavioural model" gives the model against the transistors at every code. The code currents are 0.99, 2.98, 7.94, 23.8 and 63.5 nA at tt in that run. V(IREF) is 278, 448 and 92 mV at tt, ss_cold and ff_hot, alike in power-down and running (ac and pdown benches, CI run of 2026-12-25 on commit c3f53cd, with the larger units).
 
 THD misses its -40 dB stretch aim because the stack conducts I_F (1 - exp(-(VA - VB)/U_T)),
 which is not odd in VA - VB. The THD runs show a baseline shift of 18.1 to 20.4 mV on the
