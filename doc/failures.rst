@@ -532,3 +532,19 @@ at all three corners, ff_hot stopped where the flip-flop preset lets go at 30 us
 sine on a capacitor of its own now holds the step short from 25 to 90 us by truncation
 error, and a second, opposite sine cancels it from 90 us on. The three corners then gave
 BOOST 64 and READY 96 cycles in about 4.5 minutes each (signoff sim, 2026-12-25).
+
+CI on two cores
+---------------
+The whole CI run should take at most 60 minutes on two cores. From a clean clone of commit
+324bc90 with an empty HOME, pinned with ``taskset -c 0,1``, ``.ci/run`` took 4697 s on
+2026-12-25: 3974 s for the hpf configuration's rows and 641 s for its planted faults,
+with every figure equal to the 8-core run on c3f53cd. The ten whole-circuit runs took 464
+to 542 s each, 84 CPU-minutes in all; the sequencer's transistor bench 9.5 for its rows and
+17 for the planted BOOST and BOOST_BIAS swap (207 to 409 s a corner), and the power-up
+bench 13. A first attempt at this run, on the same commit, was cut off by a restart of the machine
+before it ended. Reaching 60 minutes needs about a quarter of the CPU time back, and the
+whole-circuit runs hold most of it, so this aim stands with whole_circuit_time: the levers
+tried on them are in "Whole-circuit run time with the core extracted" above. In a tt
+wake-up run of the CI run on c3f53cd, about 160 time points fall in each microsecond
+while the sequencer counts, about 70 of them at 10 to 30 ps steps inside the nanosecond after
+each rising clock edge, against 65 a microsecond once READY has stopped the count.

@@ -53,6 +53,8 @@ Under mismatch, 100 samples of the ac bench at each corner (`make mismatch`, 202
 
 In the CI run on commit c3f53cd, `make test` took 1497 s on 8 cores (25 minutes for `.ci/run` in all, 142 CPU-minutes). Each whole-circuit transient took, by the times of its run folder's files, 475 to 523 s with the other benches beside it (nine wake-up runs, and 486 s for the supply run). The sequencer's transistor bench took 180 to 189 s a corner and the power-up bench 255 to 262 s. Each whole-circuit run thus takes about half its time before this change (1036 to 1186 s in the CI run on commit edc2745) but still over the project's aim of 5 minutes a run, which stays pending.
 
+On two cores, `.ci/run` from a clean clone of commit 324bc90 (the same circuits, benches and configurations as c3f53cd; later commits change only the docs), pinned with `taskset -c 0,1` and an empty HOME, took 4697 s, 78 minutes, on 2026-12-25. The hpf configuration's spec check took 3974 s and its faults 641 s, and each whole-circuit run took 464 to 542 s, two at a time. Every figure was the same as in the 8-core run. That is within the 120 minutes a 2-core machine allows, and each run within the 30 minutes that sign-off allows a run, but over the project's aim of 60 minutes, which stays pending (ci_two_cores): the ten whole-circuit runs alone are 84 CPU-minutes.
+
 The pdown_blocks bench splits the core's power-down current by block from the blocks' netlists, and the drift bench gives VA's leakage in power-down; `signoff run` skips both, since no row uses them, and `make typical` prints them. The datasheet gives the drift at each corner.
 
 What is not met, and what is not built yet, stands in signoff/pending, which CI prints. Range crossings and mismatch runs are outside CI (`make crossings`, `make mismatch`); their figures are on the Range crossings and Mismatch pages of doc/.
