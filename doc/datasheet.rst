@@ -146,12 +146,15 @@ may therefore tie EN high while VDD ramps, as long as VDD rises from 0 to its fi
 value within 100 us with CLK running. The wake-up then starts at the first clock edge
 after the detector releases, with the usual 64 cycles of BOOST and READY at cycle 96.
 For example, in a 100 us ramp to 1.2 V the reset releases after 63.9 us at tt, at 0.76
-V, and READY rises 96 cycles later. In such a ramp BOOST_BIAS, the second half of the
-boost, starts after VDD has reached 1.08 V at every corner. With a slower ramp it would
-not, and the whole circuit has not been simulated through a ramp, so EN must then be
-held low until VDD is within its range. On a wake-up from power-down the detector adds
-29 to 72 ns to the reset's release after EN. These figures come from the powerup and
-seq_tran benches at tt, ss_cold and ff_hot (signoff sim, 2026-12-25).
+V, and READY rises 96 cycles later. The reset releases at 0.76, 0.82 and 0.68 V of the
+switched supply, 63.9, 76.8 and 51.7 us into the ramp, at tt, ss_cold and ff_hot. BOOST_BIAS,
+the second half of the boost, starts 32 cycles after the release, by which time the ramp
+has passed 1.08 V at every corner (by arithmetic from those release times; the powerup
+bench does not measure BOOST_BIAS). With a slower ramp it would not, and the whole circuit
+has not been simulated through a ramp, so EN must then be held low until VDD is within
+its range. On a wake-up from power-down the reset releases 50, 94 and 64 ns after EN at
+tt, ss_cold and ff_hot. These figures come from the powerup and seq_tran benches in the
+CI run of 2026-12-25 on commit c3f53cd.
 
 Codes
 -----

@@ -224,7 +224,7 @@ b153b29, stand beside them in the README's table.
      - With EN high while VDD ramps, RST = NAND(VDDL, EN) never asserted and the
        flip-flops kept their power-up states.
      - READY over a dead output after some power-ups
-     - A latch on VDDL holds the reset until VDDL passes 0.68 to 0.87 V, whatever EN
+     - A latch on VDDL holds the reset until VDDL passes 0.68 to 0.82 V, whatever EN
        does. The datasheet gives the power-up rule.
      - project rows powerup_boost_cycles and powerup_ready_cycles (powerup bench, 100 us
        ramp from the worst flip-flop state, every corner)

@@ -505,7 +505,8 @@ tt and ff_hot, 2026-12-25). Removing the decap or the flip-flops let the run thr
 and so did rshunt=1e10, which we do not use because its 0.1 nA a volt on every node
 would swamp the leakage that sets the latch's start state at ss, 0 C. A cap on the
 largest step of 20 ns or 10 ns ran through where 50 ns still stopped, so the powerup
-bench caps the step at 10 ns. That costs about three times the run time of a 200 ns cap.
+bench first capped the step at 10 ns, at about three times the run time of a 200 ns cap.
+"Sequencer and power-up benches at the wake-up's settings" below says what replaced it.
 
 The pull-up and sense devices were first 0.5 x 0.5 um and 2 x 0.5 um. Near the trip they
 fought with up to 8.5 uA (detector alone at ss, 0 C), and in the powerup bench at ff_hot
