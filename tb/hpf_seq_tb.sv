@@ -8,12 +8,21 @@ module hpf_seq_tb;
     localparam int MAX_REPORTS = 20;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic [2:0] ctrl = '0;
+    logic       fr = 1'b0;
+    logic       outw = 1'b0;
     logic       boost;
     logic       boost_bias;
     logic [4:1] br;
     logic       ready;
+    logic       clk_req;
+
+    // Clock gate as in hpf_logic: FR or a low READY lets CLK through to the latch
+    // gate, whose enable follows clk_req only while the clock is low.
+    logic       clk_run;
+    logic       gate_open;
+    logic       gclk;
 
     int passed = 0;
     int failed = 0;
@@ -22,16 +31,39 @@ module hpf_seq_tb;
     realtime boost_rise, boost_fall, bias_rise, bias_fall, ready_rise;
 
     hpf_seq dut (
-        .clk(clk),
+        .clk(gclk),
         .rst_n(rst_n),
         .ctrl(ctrl),
+        .fr(fr),
+        .outw(outw),
         .boost(boost),
         .boost_bias(boost_bias),
         .br(br),
-        .ready(ready)
+        .ready(ready),
+        .clk_req(clk_req)
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    assign clk_run = clk & rst_n & (~ready | fr);
+    always_latch
+        if (!clk_run)
+            gate_open = clk_req;
+    assign gclk = clk_run & gate_open;
+
+    // Gated clock edges
+    // A gated edge away from a CLK edge would be a runt that the flops may half see.
+    int      gated_edges = 0;
+    int      runts = 0;
+    realtime clk_offset;
+    always @(posedge gclk) begin
+        gated_edges++;
+        clk_offset = $realtime - PERIOD * $floor($realtime / PERIOD) - PERIOD / 2;
+        if (clk_offset != 0) begin
+            runts++;
+            report($sformatf("gated clock edge %0t after CLK", clk_offset));
+        end
+    end
 
     always @(posedge boost) boost_rise = $realtime;
     always @(negedge boost) boost_fall = $realtime;
@@ -127,8 +159,86 @@ module hpf_seq_tb;
         check_time({label, " ready rise"}, ready_rise - boost_rise, 96 * PERIOD);
     endtask
 
+
+    // Restore cases
+    task automatic wake(input string label, input logic [2:0] value, input logic mode);
+        rst_n = 1'b0;
+        fr = mode;
+        outw = 1'b0;
+        ctrl = value;
+        repeat (2) @(negedge clk);
+        release_reset(label);
+        run_cycles(label, 0, 96);
+    endtask
+
+    // No gated edge and Run outputs for a number of cycles
+    task automatic quiet(input string label, input int cycles);
+        int edges_before;
+        edges_before = gated_edges;
+        repeat (cycles) @(negedge clk);
+        check_outputs({label, " run"}, {2'b00, thermometer(ctrl), 1'b1});
+        if (gated_edges != edges_before)
+            report($sformatf("%s: %0d gated edges in Run", label, gated_edges - edges_before));
+        else
+            passed++;
+    endtask
+
+    // Flag changes land in the low phase, after the negative edge
+    task automatic set_flag(input logic value);
+        #(PERIOD / 5) outw = value;
+    endtask
+
+    // Falling edges from the flag's rise until BOOST, which must come with the
+    // sixth: four samples through the two-flop synchroniser.
+    task automatic detect(input string label);
+        int edges;
+        edges = 0;
+        while (!boost && edges < 20) begin
+            @(negedge clk);
+            edges++;
+        end
+        if (edges != 6)
+            report($sformatf("%s: restore after %0d edges, want 6", label, edges));
+        else
+            passed++;
+    endtask
+
+    // Pull and Settle from restore cycle 0, then Run
+    task automatic restore_slot(input string label, input int drop_flag_at = -1,
+                                input int drop_fr_at = -1);
+        for (int cycle = 0; cycle < 64; cycle++) begin
+            if (cycle > 0)
+                @(negedge clk);
+            check_outputs($sformatf("%s restore cycle %0d", label, cycle),
+                          cycle < 32 ? {2'b11, thermometer(ctrl), 1'b0}
+                                     : {2'b00, thermometer(ctrl), 1'b0});
+            if (cycle == drop_flag_at)
+                set_flag(1'b0);
+            if (cycle == drop_fr_at)
+                #(PERIOD / 5) fr = 1'b0;
+        end
+        @(negedge clk);
+        check_outputs({label, " end of restore"}, {2'b00, thermometer(ctrl), 1'b1});
+    endtask
+
+    // The flag high for some edges, then low
+    task automatic excursion(input int edges);
+        set_flag(1'b1);
+        repeat (edges) @(negedge clk);
+        set_flag(1'b0);
+    endtask
+
+    task automatic no_restore(input string label, input int cycles);
+        repeat (cycles) begin
+            @(negedge clk);
+            check_outputs({label, " no restore"}, {2'b00, thermometer(ctrl), 1'b1});
+        end
+    endtask
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
+        // The flops' reset acts on its falling edge, and the gated clock is off in reset
+        #1 rst_n = 1'b0;
         // Every code through a full wake-up
         for (int value = 0; value < 8; value++) begin
             rst_n = 1'b0;
@@ -178,6 +288,87 @@ module hpf_seq_tb;
         release_reset("after mid-run");
         run_cycles("after mid-run", 0, LAST_CYCLE);
         check_edges("after mid-run");
+
+
+        // Entry: the clock stops after READY, four samples start a restore, and
+        // the clock stops again once it ends with the flag low
+        wake("entry", 3'd0, 1'b1);
+        quiet("entry", 20);
+        set_flag(1'b1);
+        detect("entry");
+        restore_slot("entry", 10);
+        quiet("after restore", 20);
+
+        // A low sample clears the count: three high, one low, three high
+        excursion(3);
+        @(negedge clk);
+        excursion(3);
+        no_restore("low sample", 20);
+        quiet("low sample", 5);
+
+        // Two short excursions far apart never add up
+        // The clock runs three edges more to clear the synchroniser and the count.
+        excursion(2);
+        no_restore("first excursion", 5);
+        quiet("first excursion", 50);
+        excursion(2);
+        no_restore("second excursion", 20);
+        quiet("second excursion", 5);
+
+        // A held flag repeats the restore, READY low in each
+        ctrl = 3'd5;
+        set_flag(1'b1);
+        detect("repeat 1");
+        restore_slot("repeat 1");
+        detect("repeat 2");
+        restore_slot("repeat 2");
+        detect("repeat 3");
+        restore_slot("repeat 3", 40);
+        quiet("after repeats", 20);
+
+        // A flag held through the wake-up waits for READY
+        rst_n = 1'b0;
+        ctrl = 3'd0;
+        repeat (2) @(negedge clk);
+        outw = 1'b1;
+        release_reset("flag in wake-up");
+        run_cycles("flag in wake-up", 0, 96);
+        detect("flag in wake-up");
+        restore_slot("flag in wake-up", 5);
+        quiet("flag in wake-up", 10);
+
+        // FR low: the flag does nothing and no clock runs
+        wake("fr low", 3'd2, 1'b0);
+        quiet("fr low", 10);
+        set_flag(1'b1);
+        no_restore("fr low", 30);
+        quiet("fr low with flag", 10);
+        set_flag(1'b0);
+
+        // FR falling mid-restore: the restore runs to its end, then nothing
+        wake("fr falls", 3'd0, 1'b1);
+        set_flag(1'b1);
+        detect("fr falls");
+        restore_slot("fr falls", -1, 12);
+        no_restore("fr falls", 20);
+        quiet("fr falls", 10);
+        set_flag(1'b0);
+
+        // EN falling mid-restore clears everything; the next wake-up is clean
+        wake("en falls", 3'd4, 1'b1);
+        set_flag(1'b1);
+        detect("en falls");
+        repeat (20) @(negedge clk);
+        set_flag(1'b0);
+        drop_reset("en falls");
+        release_reset("after en falls");
+        run_cycles("after en falls", 0, LAST_CYCLE);
+        check_edges("after en falls");
+        quiet("after en falls", 10);
+
+        // Runts
+        $display("gated_edges = %0d", gated_edges);
+        $display("runts = %0d", runts);
 
         // Totals
         $display("failures = %0d", failed);
