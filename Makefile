@@ -10,10 +10,12 @@ export PYTHON_EXE
 
 BENCHES := ac wakeup offset supply pdown pdown_blocks drift servo startup noise thd gateloop
 
-.PHONY: all seq layout test signoff typical seq-sim mismatch crossings layout-png datasheet clean flow python-packages
+.PHONY: all seq layout test signoff typical seq-sim mismatch crossings layout-png datasheet clean flow python-packages plot-packages
 
-# Python packages that the measurement code, the tests and the layout scripts import
+# Python packages that the measurement code, the tests and the layout scripts import,
+# and the one that the plot scripts add
 PYTHON_PACKAGES := pytest numpy klayout
+PLOT_PACKAGES := matplotlib
 
 all: seq layout
 
@@ -54,6 +56,9 @@ build/seq/hpf_seq_tb.vvp: rtl/hpf_seq.sv tb/hpf_seq_tb.sv
 python-packages:
 	python3 -m pip install -q $(PYTHON_PACKAGES)
 
+plot-packages: python-packages
+	python3 -m pip install -q $(PLOT_PACKAGES)
+
 test: all python-packages
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
@@ -89,10 +94,11 @@ RECORDS_CORNER ?= tt
 mixed-sim:
 	python3 benches/mixed.py --out build/mixed $(MODEL_ARGS)
 
-# outside CI: electrode step and distortion records, writing doc/model_records.rst and its plot
+# outside CI: electrode step with FR low and high, false restore and distortion records,
+# writing doc/model_records.rst and its plot
 # Without MODEL_CARD the card is fitted first by the model bench at RECORDS_CORNER.
 RECORDS_FIT = build/records/fit/spec/model/$(RECORDS_CORNER)/hpf_model.params
-records: all
+records: all plot-packages
 	$(if $(MODEL_CARD),,signoff sim signoff/hpf.toml model --corner $(RECORDS_CORNER) -j 1 --out build/records/fit)
 	python3 scripts/model_records.py --corner $(RECORDS_CORNER) --out build/records --doc doc/model_records.rst \
 	  $(if $(MODEL_CARD),$(MODEL_ARGS),--card $(RECORDS_FIT) $(if $(MODEL_OSDI),--osdi '$(MODEL_OSDI)') \
@@ -109,6 +115,6 @@ build/model/hpf.osdi: veriloga/hpf.va
 
 # datasheet plots and f_c budget from the spec folder of a sign-off run, named by RUN_NAME
 SIGNOFF_RUN ?= build/signoff/hpf/spec
-datasheet:
+datasheet: plot-packages
 	python3 scripts/plot_datasheet.py $(SIGNOFF_RUN) --out doc
 	python3 scripts/fc_budget.py $(SIGNOFF_RUN) doc/fc_budget.rst --source "$(RUN_NAME)"

@@ -44,6 +44,9 @@ rin insrc in 1k
 
 xcore vdd 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
 xboost out vb boost boostbias vnb 0 hpf_boost
+vfre fre 0 {fre}
+vfre_n fre_n 0 {fre_n}
+xrestore vdd 0 out vb vnb fre fre_n outw hpf_restore
 xcin out in cap_cmim w=115.5u l=115.5u
 cwout out 0 100f
 cload out 0 200f
@@ -119,15 +122,18 @@ def run_deck(deck):
     return done, log
 
 
-def simulate(folder, tag, header, netlist, code, vdd):
+def simulate(folder, tag, header, netlist, code, vdd, restore=True):
     levels = CODES[code]
     branches = "\n".join(
         f"vbr{k} br{k}src 0 {'{vdd}' if on else 0}\nrbr{k} br{k}src br{k} 1k"
         for k, on in zip(range(1, 5), levels))
     data = folder / f"ac_{tag}_code{code}.txt"
     deck = folder / f"ac_{tag}_code{code}.sp"
+    # The restore comparator is on unless restore is False, when its enable is low.
+    fre, fre_n = ("{vdd}", 0) if restore else (0, "{vdd}")
     deck.write_text(DECK.format(code=code, header=header, netlist=netlist, root=ROOT,
-                                branches=branches, data=data, vdd_value=vdd))
+                                branches=branches, data=data, vdd_value=vdd, fre=fre,
+                                fre_n=fre_n))
     data.unlink(missing_ok=True)
     done, log = run_deck(deck)
     prints = printed(done.stdout, log.name,
@@ -168,6 +174,8 @@ def main():
     for code in range(5):
         fc[code], passband[code], prints[code] = simulate(folder, "corner", header_path, netlist, code, vdd)
 
+    _, _, restore_off = simulate(folder, "restore_off", header_path, netlist, 0, vdd, restore=False)
+
     typical = folder / "header_typical.spice"
     typical.write_text(typical_header(header_path.read_text()))
     fc_mid_typ, _, _ = simulate(folder, "typical", typical, netlist, MIDDLE, 1.2)
@@ -188,6 +196,7 @@ def main():
     print(f"gate_line_highest_v = {prints[4]['gate_line']:.6g}")
     print(f"feed_headroom_highest_v = {prints[4]['feed_headroom']:.6g}")
     print(f"va_rest_mv = {prints[0]['va_rest']:.6g}")
+    print(f"va_rest_fr_low_mv = {restore_off['va_rest']:.6g}")
     print(f"v_iref_mv = {1000 * prints[0]['iref_level']:.6g}")
     for code in range(5):
         print(f"i_code{code}_na = {currents[code]:.6g}")

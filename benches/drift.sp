@@ -4,8 +4,10 @@
 .include sg13g2_stdcell.spice
 .include ../build/seq/hpf_seq.spice
 .include ../cells/hpf_logic.spice
+.include ../cells/hpf_restore.spice
 .include ../cells/hpf.spice
 .param vdd=1.2
+.param fr=0
 
 vdd vdd 0 {vdd}
 iref 0 iref 10n
@@ -17,12 +19,14 @@ ren en 0 1k
 rclk clk 0 1k
 rc0 ctrl0 0 1k
 rc1 ctrl1 0 1k
+vfr frsrc 0 {fr * vdd}
+rfr frsrc fr 1k
 rc2 ctrl2 0 1k
 
 vin insrc 0 0.35
 rin insrc in 1k
 
-xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
+xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 fr ready hpf
 cload out 0 200f
 cready ready 0 10f
 

@@ -25,6 +25,9 @@ DELTA = 5e-3
 CIN_SIZE = "w=115.5u l=115.5u"
 C_LOAD = 200e-15
 I_ZERO = 1e-9
+VB_REST = 0.35
+TRIANGLE_SWING = 0.2
+TRIANGLE_RATE = 20.0
 
 # The middle code stays out of the K law, so the model row judges it as an unseen point.
 FIT_CODES = [code for code in range(len(CODES)) if code != MIDDLE]
@@ -32,6 +35,8 @@ FIT_CODES = [code for code in range(len(CODES)) if code != MIDDLE]
 CARD = ["cin", "c_load", "c_wire", "c_vb", "i_base", "i_br1", "i_br2", "i_br3", "i_br4",
         "k_ratio", "k_power", "i_moderate", "n", "vg0", "i_zero", "servo_offset", "servo_tau",
         "i_sink_run", "i_sink_boost", "i_sink_bias", "g_boost", "i_leak"]
+# Until the comparator's cell exists the card leaves these out, and hpf.va's defaults hold.
+RESTORE_CARD = ["trip_pos", "trip_neg", "hysteresis"]
 
 CORE_DECK = """* model bench: extracted core at rest at the lowest code, and the servo at the middle code
 .include {header}
@@ -150,10 +155,11 @@ vboost boostsrc 0 0
 rboost boostsrc boost 1k
 vbias biassrc 0 0
 rbias biassrc boostbias 1k
+vfr fr 0 0
 vin insrc 0 dc 0.35 ac 1
 rin insrc in 1k
 
-nhpf in out vb vcm en boost boostbias br1 br2 br3 br4 vdd 0 {model}
+nhpf in out vb vcm en boost boostbias br1 br2 br3 br4 fr outw vdd 0 {model}
 
 .control
 pre_osdi {osdi}
@@ -161,6 +167,36 @@ set wr_vecnames
 set wr_singlescale
 ac dec 20 0.01 100k
 wrdata {data} vm(out) vm(insrc)
+.endc
+.end
+"""
+
+
+# VA runs a triangle of 200 mV either side of VB at 20 mV/ms, slow enough that the
+# comparator's delay moves a trip by well under a millivolt.
+RESTORE_DECK = """* model bench: restore comparator on a slow triangle of VA about VB
+.include {header}
+.include {netlist}
+.option method=gear reltol=1e-4 gmin=1e-15
+
+vdd vdd 0 {{vdd}}
+vfre fre 0 {{vdd}}
+vfren fren 0 0
+vvb vb 0 {vb}
+va va 0 pwl(0 {vb} {quarter} {top} {three_quarters} {bottom} {stop} {vb})
+
+* VNB from a diode-connected finger fed 10 nA
+inb 0 vnb 10n
+xdiode vnb vnb 0 0 sg13_lv_nmos w=1u l=1u ng=1
+
+xrestore vdd 0 va vb vnb fre fren outw hpf_restore
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran {step} {stop} 0 {step}
+linearize
+wrdata {data} v(va) v(outw)
 .endc
 .end
 """
@@ -206,6 +242,21 @@ def block_runs(folder, header, netlist, vb):
     return printed(done.stdout, log.name, names)
 
 
+def restore_trips(folder, header, netlist, vdd):
+    """Trips and releases of the restore comparator, VA - VB in volts."""
+    quarter = TRIANGLE_SWING / TRIANGLE_RATE
+    data = folder / "model_restore.txt"
+    deck = folder / "model_restore.sp"
+    deck.write_text(RESTORE_DECK.format(
+        header=header, netlist=netlist, vb=VB_REST, quarter=f"{quarter:.6g}",
+        top=VB_REST + TRIANGLE_SWING, three_quarters=f"{3 * quarter:.6g}",
+        bottom=VB_REST - TRIANGLE_SWING, stop=f"{4 * quarter:.6g}", step="5u", data=data))
+    data.unlink(missing_ok=True)
+    run_deck(deck)
+    table = wrdata.read(data, ["time", "v(va)", "v(outw)"])
+    return fits.window_trips(table["time"], table["v(va)"] - VB_REST, table["v(outw)"], vdd / 2)
+
+
 def wiring(netlist):
     """Wiring on OUT: the drawn core's, from the netlist, and the top cell's wire load."""
     core = fits.wiring_capacitance(Path(netlist).read_text(), "hpf_core", "VA")
@@ -218,7 +269,8 @@ def fit(folder, header, netlist, vdd, temp):
 
     K is a law of the code current fitted at every code but the middle one. Beside the
     card's parameters the result holds each code's current, its K from the block runs and
-    from the law, the wiring on OUT and the servo's corner.
+    from the law, the wiring on OUT, the servo's corner and, with the comparator's cell,
+    its releases.
     """
     folder = Path(folder)
     ut = fits.thermal_voltage(temp)
@@ -275,6 +327,13 @@ def fit(folder, header, netlist, vdd, temp):
         "i_leak": fits.leak_current(forwards[0], core["rest_lowest"], ut),
         "servo_corner_hz": servo_corner, "c_wire_core": wire_core, "c_wire_top": wire_top,
     }
+
+    # restore comparator
+    trips = restore_trips(folder, header, netlist, vdd)
+    params.update(trips)
+    params["hysteresis"] = 0.5 * (trips["trip_pos"] - trips["release_pos"]
+                                  + trips["release_neg"] - trips["trip_neg"])
+
     for k in codes:
         params[f"i_code{k}"] = totals[k]
         params[f"k_ratio_code{k}"] = ratios[k]
@@ -289,9 +348,15 @@ def write_model_card(params, path, corner=""):
     missing = [name for name in CARD if name not in params]
     if missing:
         raise MeasureError(f"model card lacks {', '.join(missing)}")
-    lines = [f"* hpf_model parameters{' at ' + corner if corner else ''}, written by benches/model.py",
-             f".model {MODEL_NAME} hpf_model"]
+    trips = [name for name in RESTORE_CARD if name in params]
+    if trips and len(trips) < len(RESTORE_CARD):
+        raise MeasureError(f"model card has {', '.join(trips)} but not all of {', '.join(RESTORE_CARD)}")
+    lines = [f"* hpf_model parameters{' at ' + corner if corner else ''}, written by benches/model.py"]
+    if not trips:
+        lines.append("* restore trips: hpf.va's defaults, no comparator cell to measure")
+    lines.append(f".model {MODEL_NAME} hpf_model")
     lines += [f"+ {name}={params[name]:.8g}" for name in CARD]
+    lines += [f"+ {name}={params[name]:.8g}" for name in RESTORE_CARD if name in params]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -383,6 +448,9 @@ def main():
     print(f"i_sink_boost_na = {1e9 * params['i_sink_boost']:.6g}")
     print(f"i_sink_bias_na = {1e9 * params['i_sink_bias']:.6g}")
     print(f"i_leak_pa = {1e12 * params['i_leak']:.6g}")
+    for name in ("trip_pos", "release_pos", "trip_neg", "release_neg", "hysteresis"):
+        if name in params:
+            print(f"{name}_mv = {1e3 * params[name]:.6g}")
 
 
 if __name__ == "__main__":

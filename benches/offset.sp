@@ -1,7 +1,7 @@
-* offset bench: middle code, VA against VCM, untrimmed
+* offset bench: middle code, VA against VCM, untrimmed, restore comparator on unless fr=0
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2
+.param vdd=1.2 fr=1
 .option method=gear reltol=1e-4 gmin=1e-15
 
 vdd vdd 0 {vdd}
@@ -27,6 +27,9 @@ rin insrc in 1k
 
 xcore vdd 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
 xboost out vb boost boostbias vnb 0 hpf_boost
+vfre fre 0 {fr * vdd}
+vfre_n fre_n 0 {(1 - fr) * vdd}
+xrestore vdd 0 out vb vnb fre fre_n outw hpf_restore
 xcin out in cap_cmim w=115.5u l=115.5u
 cload out 0 200f
 

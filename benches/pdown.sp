@@ -1,10 +1,12 @@
-* pdown bench: EN low, clock running, whole circuit with the logic and core supplies apart
+* pdown bench: EN low, clock running, FR high unless fr=0, whole circuit with the logic and core supplies apart
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../build/seq/hpf_seq.spice
 .include ../cells/hpf_logic.spice
+.include ../cells/hpf_restore.spice
 .param vdd=1.2
+.param fr=1
 .option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8 trtol=1
 
 vdd vdd 0 {vdd}
@@ -20,6 +22,8 @@ vc2 ctrl2src 0 {vdd}
 rc2 ctrl2src ctrl2 1k
 rc0 ctrl0 0 1k
 rc1 ctrl1 0 1k
+vfr frsrc 0 {fr * vdd}
+rfr frsrc fr 1k
 
 vin insrc 0 0.35
 rin insrc in 1k
@@ -30,9 +34,11 @@ vcore vdd vdd_core 0
 
 * hpf flattened one level, so that the logic and the core each get a supply.
 * A test holds these lines to the instances of cells/hpf.spice.
-xlogic vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boost_bias br1 br2 br3 br4 ready hpf_logic
+xlogic vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 fr outw boost boost_bias br1 br2 br3 br4 ready
++ fre fre_n vddl hpf_logic
 xcore vdd_core 0 iref en br1 br2 br3 br4 vcm out vb vb vnb hpf_core
 xboost out vb boost boost_bias vnb 0 hpf_boost
+xrestore vddl 0 out vb vnb fre fre_n outw hpf_restore
 xcin out in cap_cmim w=115.5u l=115.5u
 cwout out 0 100f
 cwin in 0 60f

@@ -1,7 +1,7 @@
 hpf_logic start-up from a supply ramp with EN tied high
 
 * Conventions
-* VDD ramps from 0 in 100 us. EN is tied to VDD and CLK runs from the start, its
+* VDD ramps from 0 in 100 us. EN and FR are tied to VDD and CLK runs from the start, its
 * high level following VDD, with edges at 0.5 us + n us. Cycles are counted from
 * the first CLK edge after RST_N rises for the last time.
 
@@ -43,9 +43,12 @@ Rclk clk_source clk 1k
 Rctrl0 ctrl0 0 1k
 Rctrl1 ctrl1 0 1k
 Rctrl2 ctrl2 0 1k
+Rfr vdd fr 1k
+Routw outw 0 1k
 
 * Device under test
-X1 vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boost_bias br1 br2 br3 br4 ready hpf_logic
+X1 vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 fr outw boost boost_bias br1 br2 br3 br4 ready
++ fre fre_n vddl hpf_logic
 
 * Output loads
 Cboost boost 0 10f
@@ -55,50 +58,66 @@ Cbr2 br2 0 10f
 Cbr3 br3 0 10f
 Cbr4 br4 0 10f
 Cready ready 0 10f
+Cfre fre 0 10f
+Cfre_n fre_n 0 10f
 
 * Flip-flop preset
 * A flip-flop powers up in whatever state its mismatch favours. We pick the worst
-* one, a finished wake-up (active and READY set, count at 96), and hold both
+* one, a finished wake-up (active, READY and settled set) about to start a restore, and hold both
 * storage nodes of each latch there through 10 kOhm until VDD reaches about
 * 0.3 V, when the latches hold it themselves. .ic does not do this: with VDD at 0
 * the preset charge leaks off in the first microseconds at ff, 70 C.
-* Instances in hpf_seq: X30 active, X31 to X37 count[0] to count[6], X38 READY.
-Spreset_active_m x1.xseq.x30.net4 vdd preset 0 preset_switch
-Spreset_active_mb x1.xseq.x30.net6 0 preset 0 preset_switch
-Spreset_active_s x1.xseq.x30.net5 vdd preset 0 preset_switch
-Spreset_active_sb x1.xseq.x30.net2 0 preset 0 preset_switch
-Spreset_count0_m x1.xseq.x31.net4 0 preset 0 preset_switch
-Spreset_count0_mb x1.xseq.x31.net6 vdd preset 0 preset_switch
-Spreset_count0_s x1.xseq.x31.net5 0 preset 0 preset_switch
-Spreset_count0_sb x1.xseq.x31.net2 vdd preset 0 preset_switch
-Spreset_count1_m x1.xseq.x32.net4 0 preset 0 preset_switch
-Spreset_count1_mb x1.xseq.x32.net6 vdd preset 0 preset_switch
-Spreset_count1_s x1.xseq.x32.net5 0 preset 0 preset_switch
-Spreset_count1_sb x1.xseq.x32.net2 vdd preset 0 preset_switch
-Spreset_count2_m x1.xseq.x33.net4 0 preset 0 preset_switch
-Spreset_count2_mb x1.xseq.x33.net6 vdd preset 0 preset_switch
-Spreset_count2_s x1.xseq.x33.net5 0 preset 0 preset_switch
-Spreset_count2_sb x1.xseq.x33.net2 vdd preset 0 preset_switch
-Spreset_count3_m x1.xseq.x34.net4 0 preset 0 preset_switch
-Spreset_count3_mb x1.xseq.x34.net6 vdd preset 0 preset_switch
-Spreset_count3_s x1.xseq.x34.net5 0 preset 0 preset_switch
-Spreset_count3_sb x1.xseq.x34.net2 vdd preset 0 preset_switch
-Spreset_count4_m x1.xseq.x35.net4 0 preset 0 preset_switch
-Spreset_count4_mb x1.xseq.x35.net6 vdd preset 0 preset_switch
-Spreset_count4_s x1.xseq.x35.net5 0 preset 0 preset_switch
-Spreset_count4_sb x1.xseq.x35.net2 vdd preset 0 preset_switch
-Spreset_count5_m x1.xseq.x36.net4 vdd preset 0 preset_switch
-Spreset_count5_mb x1.xseq.x36.net6 0 preset 0 preset_switch
-Spreset_count5_s x1.xseq.x36.net5 vdd preset 0 preset_switch
-Spreset_count5_sb x1.xseq.x36.net2 0 preset 0 preset_switch
-Spreset_count6_m x1.xseq.x37.net4 vdd preset 0 preset_switch
-Spreset_count6_mb x1.xseq.x37.net6 0 preset 0 preset_switch
-Spreset_count6_s x1.xseq.x37.net5 vdd preset 0 preset_switch
-Spreset_count6_sb x1.xseq.x37.net2 0 preset 0 preset_switch
-Spreset_ready_m x1.xseq.x38.net4 vdd preset 0 preset_switch
-Spreset_ready_mb x1.xseq.x38.net6 0 preset 0 preset_switch
-Spreset_ready_s x1.xseq.x38.net5 vdd preset 0 preset_switch
-Spreset_ready_sb x1.xseq.x38.net2 0 preset 0 preset_switch
+* The element names carry the flop's name in the gate netlist; a test holds the
+* instances to it. Three high samples are counted (count at 99) and both synchroniser
+* flops are high, so the next edge would start a restore.
+Spreset_active_m x1.xseq.x59.net4 vdd preset 0 preset_switch
+Spreset_active_mb x1.xseq.x59.net6 0 preset 0 preset_switch
+Spreset_active_s x1.xseq.x59.net5 vdd preset 0 preset_switch
+Spreset_active_sb x1.xseq.x59.net2 0 preset 0 preset_switch
+Spreset_count_0_m x1.xseq.x57.net4 vdd preset 0 preset_switch
+Spreset_count_0_mb x1.xseq.x57.net6 0 preset 0 preset_switch
+Spreset_count_0_s x1.xseq.x57.net5 vdd preset 0 preset_switch
+Spreset_count_0_sb x1.xseq.x57.net2 0 preset 0 preset_switch
+Spreset_count_1_m x1.xseq.x58.net4 vdd preset 0 preset_switch
+Spreset_count_1_mb x1.xseq.x58.net6 0 preset 0 preset_switch
+Spreset_count_1_s x1.xseq.x58.net5 vdd preset 0 preset_switch
+Spreset_count_1_sb x1.xseq.x58.net2 0 preset 0 preset_switch
+Spreset_count_2_m x1.xseq.x52.net4 0 preset 0 preset_switch
+Spreset_count_2_mb x1.xseq.x52.net6 vdd preset 0 preset_switch
+Spreset_count_2_s x1.xseq.x52.net5 0 preset 0 preset_switch
+Spreset_count_2_sb x1.xseq.x52.net2 vdd preset 0 preset_switch
+Spreset_count_3_m x1.xseq.x53.net4 0 preset 0 preset_switch
+Spreset_count_3_mb x1.xseq.x53.net6 vdd preset 0 preset_switch
+Spreset_count_3_s x1.xseq.x53.net5 0 preset 0 preset_switch
+Spreset_count_3_sb x1.xseq.x53.net2 vdd preset 0 preset_switch
+Spreset_count_4_m x1.xseq.x54.net4 0 preset 0 preset_switch
+Spreset_count_4_mb x1.xseq.x54.net6 vdd preset 0 preset_switch
+Spreset_count_4_s x1.xseq.x54.net5 0 preset 0 preset_switch
+Spreset_count_4_sb x1.xseq.x54.net2 vdd preset 0 preset_switch
+Spreset_count_5_m x1.xseq.x55.net4 vdd preset 0 preset_switch
+Spreset_count_5_mb x1.xseq.x55.net6 0 preset 0 preset_switch
+Spreset_count_5_s x1.xseq.x55.net5 vdd preset 0 preset_switch
+Spreset_count_5_sb x1.xseq.x55.net2 0 preset 0 preset_switch
+Spreset_count_6_m x1.xseq.x56.net4 vdd preset 0 preset_switch
+Spreset_count_6_mb x1.xseq.x56.net6 0 preset 0 preset_switch
+Spreset_count_6_s x1.xseq.x56.net5 vdd preset 0 preset_switch
+Spreset_count_6_sb x1.xseq.x56.net2 0 preset 0 preset_switch
+Spreset_awake_m x1.xseq.x60.net4 vdd preset 0 preset_switch
+Spreset_awake_mb x1.xseq.x60.net6 0 preset 0 preset_switch
+Spreset_awake_s x1.xseq.x60.net5 vdd preset 0 preset_switch
+Spreset_awake_sb x1.xseq.x60.net2 0 preset 0 preset_switch
+Spreset_settled_m x1.xseq.x51.net4 vdd preset 0 preset_switch
+Spreset_settled_mb x1.xseq.x51.net6 0 preset 0 preset_switch
+Spreset_settled_s x1.xseq.x51.net5 vdd preset 0 preset_switch
+Spreset_settled_sb x1.xseq.x51.net2 0 preset 0 preset_switch
+Spreset_sample_0_m x1.xseq.x61.net4 vdd preset 0 preset_switch
+Spreset_sample_0_mb x1.xseq.x61.net6 0 preset 0 preset_switch
+Spreset_sample_0_s x1.xseq.x61.net5 vdd preset 0 preset_switch
+Spreset_sample_0_sb x1.xseq.x61.net2 0 preset 0 preset_switch
+Spreset_sample_1_m x1.xseq.x62.net4 vdd preset 0 preset_switch
+Spreset_sample_1_mb x1.xseq.x62.net6 0 preset 0 preset_switch
+Spreset_sample_1_s x1.xseq.x62.net5 vdd preset 0 preset_switch
+Spreset_sample_1_sb x1.xseq.x62.net2 0 preset 0 preset_switch
 Vpreset preset 0 pwl(0 1 30u 1 30.1u 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15
 
@@ -126,7 +145,7 @@ let half = vdd_end / 2
 meas tran t_release when v(x1.rst_n)=$&half rise=last
 if t_release > 0
   meas tran t_edge when v(clk)=$&half rise=1 td=$&t_release
-  meas tran vddl_at_release find v(x1.vddl) at=$&t_release
+  meas tran vddl_at_release find v(vddl) at=$&t_release
   meas tran ready_at_release find v(ready) at=$&t_release
   meas tran t_boost_rise when v(boost)=$&half rise=1 td=$&t_release
   meas tran t_boost_fall when v(boost)=$&half fall=1 td=$&t_release

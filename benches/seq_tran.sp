@@ -5,7 +5,8 @@ hpf_logic wake-up sequence at transistor level
 * cycle 0 and cycle k starts at (5.5 + k) us. Expected, relative to EN:
 * BOOST 0.5 to 64.5 us, BOOST_BIAS 32.5 to 64.5 us, READY from 96.5 us.
 * CTRL is 2 (BR 0011) through the wake-up and steps to 5 (BR 1111) at
-* 102.7 us, between clock edges. EN falls at 104.2 us; standby current is
+* 102.7 us, between clock edges. FR is high and the comparator flag low, so the
+* gated clock must stop at READY. EN falls at 104.2 us; standby current is
 * averaged over 106 to 118 us with the clock still running.
 
 .lib cornerMOSlv.lib mos_tt
@@ -40,9 +41,12 @@ Rclk clk_source clk 1k
 Vctrl0 ctrl0 0 pwl(0 0 102.7u 0 102.701u {vdd})
 Vctrl1 ctrl1 0 pwl(0 {vdd} 102.7u {vdd} 102.701u 0)
 Vctrl2 ctrl2 0 pwl(0 0 102.7u 0 102.701u {vdd})
+Vfr fr 0 {vdd}
+Routw outw 0 1k
 
 * Device under test
-X1 vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 boost boost_bias br1 br2 br3 br4 ready hpf_logic
+X1 vdd_logic 0 en clk ctrl0 ctrl1 ctrl2 fr outw boost boost_bias br1 br2 br3 br4 ready
++ fre fre_n vddl hpf_logic
 
 * Output loads
 Cboost boost 0 10f
@@ -52,6 +56,8 @@ Cbr2 br2 0 10f
 Cbr3 br3 0 10f
 Cbr4 br4 0 10f
 Cready ready 0 10f
+Cfre fre 0 10f
+Cfre_n fre_n 0 10f
 
 .tran 200n 120u
 
@@ -105,6 +111,14 @@ if (t_en > 0) & (t_boost_rise > t_en)
   end
 end
 
+* Gated clock in Run with FR high and no flag, after the last wake-up pulse ends at 102 us
+meas tran run_gclk_v max v(x1.clk_g) from=102.2u to=104u
+
+* Comparator enable in Run and in power-down
+let comparator_enable = v(fre) - v(fre_n)
+meas tran fre_run_v find comparator_enable at=100u
+meas tran fre_pdown_v max v(fre) from=106u to=118u
+
 * Branch enables
 meas tran br3_in_boost find v(br3) at=20u
 meas tran br2_in_settle find v(br2) at=80u
@@ -120,14 +134,14 @@ meas tran outputs_low_end max outputs from=104.5u to=120u
 let vddl_high = 0.99 * vdd_level
 let vddl_low = 0.1 * vdd_level
 meas tran reset_release trig v(en) val=$&half rise=1 targ v(x1.rst_n) val=$&half rise=1
-meas tran vddl_settle trig v(en) val=$&half rise=1 targ v(x1.vddl) val=$&vddl_high rise=1
-meas tran vddl_off trig v(en) val=$&half fall=1 targ v(x1.vddl) val=$&vddl_low fall=1
+meas tran vddl_settle trig v(en) val=$&half rise=1 targ v(vddl) val=$&vddl_high rise=1
+meas tran vddl_off trig v(en) val=$&half fall=1 targ v(vddl) val=$&vddl_low fall=1
 
 * Supply
-meas tran vddl_min min v(x1.vddl) from=7u to=104u
+meas tran vddl_min min v(vddl) from=7u to=104u
 let vddl_droop = vdd_level - vddl_min
 print vddl_droop
-meas tran vddl_run avg v(x1.vddl) from=7u to=104u
+meas tran vddl_run avg v(vddl) from=7u to=104u
 let header_drop = vdd_level - vddl_run
 print header_drop
 meas tran i_run avg i(vsense) from=7u to=104u

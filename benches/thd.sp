@@ -55,5 +55,15 @@ print thd_db
 meas tran baseline_avg avg v(out) from=$tfrom to=$tstop
 let baseline_shift_mv = 1000 * (baseline_avg - 0.35)
 print baseline_shift_mv
+
+* Restore comparator's need: the stack's 49 mV peak at ten times f_c, the shift,
+* and the 2 mV that the va_rest row allows at rest. The lowest positive trip must
+* stay above it, so no sine of this size starts a restore.
+let restore_need_mv = 49 + baseline_shift_mv + 2
+print restore_need_mv
+let across = v(out) - v(vb)
+meas tran across_max max across from=$tfrom to=$tstop
+let va_peak_mv = 1000 * across_max
+print va_peak_mv
 .endc
 .end

@@ -4,8 +4,9 @@
 .include sg13g2_stdcell.spice
 .include ../build/seq/hpf_seq.spice
 .include ../cells/hpf_logic.spice
+.include ../cells/hpf_restore.spice
 .include ../cells/hpf.spice
-.param vdd=1.2 va_offset=0.2
+.param vdd=1.2 va_offset=0.2 fr=0
 .option method=gear abstol=1e-14 trtol=1
 * The default abstol of 1 pA is above VA's leakage budget, and with it the ss_cold
 * runs stop at clock edges.
@@ -24,12 +25,14 @@ vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 rclk clksrc clk 1k
 rc0 ctrl0 0 1k
 rc1 ctrl1 0 1k
+vfr frsrc 0 {fr * vdd}
+rfr frsrc fr 1k
 rc2 ctrl2 0 1k
 
 vin insrc 0 0.35
 rin insrc in 1k
 
-xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 ready hpf
+xdut vdd 0 in out vcm iref en clk ctrl0 ctrl1 ctrl2 fr ready hpf
 cload out 0 200f
 cready ready 0 10f
 

@@ -1,5 +1,6 @@
-* hpf_logic: power-gated wake-up sequencer with its always-on interface
-.subckt hpf_logic VDD VSS EN CLK CTRL0 CTRL1 CTRL2 BOOST BOOST_BIAS BR1 BR2 BR3 BR4 READY
+* hpf_logic: power-gated wake-up and restore sequencer with its always-on interface
+.subckt hpf_logic VDD VSS EN CLK CTRL0 CTRL1 CTRL2 FR OUTW BOOST BOOST_BIAS BR1 BR2 BR3 BR4 READY
++ FRE FRE_N VDDL
 
 * Enable inversion (always on)
 Xen_inv EN_N EN VDD VSS sg13g2_inv_1
@@ -27,12 +28,21 @@ XMdecap VDDL VSS VDDL VDDL sg13_lv_pmos w=200u l=2u ng=20
 
 * Clock gate
 * Only the NAND is always on. Its inverter sits on VDDL, because on VDD it
-* would leak about 3 nA at ff 70 C with its input high. READY stops the clock
-* with this plain gate: READY rises while CLK is high, so the gated clock only
-* falls early, which no rising-edge flop sees.
-Xclk_nand CLK_N EN CLK READY_N VDD VSS sg13g2_nand3_1
+* would leak about 3 nA at ff 70 C with its input high. The flops take their
+* clock from that inverter alone: with the kit's latch gate (sg13g2_lgcp_1)
+* between them and CLK, the transistor-level runs stopped at clock edges.
+Xclk_nand CLK_N CLK EN CLK_ON VDD VSS sg13g2_nand3_1
 Xclk_inv CLK_G CLK_N VDDL VSS sg13g2_inv_1
-Xready_inv READY_N READY VDDL VSS sg13g2_inv_1
+
+* Clock enable latch
+* With FR high the sequencer's request changes with the asynchronous comparator
+* flag, so a latch passes it only while CLK is low and no edge comes out as a runt.
+* With FR low the latch stays open, and the request only falls once, at READY,
+* while CLK is high, so the clock only falls early there. Gating the latch with
+* READY as well made it close as the request fell, and the sequencer's deck
+* stopped there.
+Xopen_nand CLK_OPEN CLK FR VDDL VSS sg13g2_nand2_1
+Xclk_latch CLK_ON CLK_REQ CLK_OPEN VDDL VSS sg13g2_dlhq_1
 
 * Supply detector
 * A latch on VDDL that comes up with POR_N low and flips once the hv NMOS beats
@@ -64,7 +74,14 @@ Xrst_nand RST POR_N EN VDD VSS sg13g2_nand2_1
 Xrst_inv RST_N RST VDDL VSS sg13g2_inv_1
 
 * Sequencer
-Xseq VDDL VSS CLK_G RST_N CTRL0 CTRL1 CTRL2 BOOST BOOST_BIAS BR1 BR2 BR3 BR4 READY hpf_seq
+Xseq VDDL VSS CLK_G RST_N CTRL0 CTRL1 CTRL2 FR OUTW BOOST BOOST_BIAS BR1 BR2 BR3 BR4 READY
++ CLK_REQ hpf_seq
+
+* Comparator enable
+* Out of reset and FR high. On VDDL, so both lines are low in power-down and the
+* comparator, also on VDDL, has no supply then.
+Xfre_nand FRE_N FR RST_N VDDL VSS sg13g2_nand2_1
+Xfre_inv FRE FRE_N VDDL VSS sg13g2_inv_1
 
 * Output clamps
 * NMOS pull-downs instead of AND gates: in power-down they are on with no

@@ -58,10 +58,14 @@ Ports
      - input
      - logic
      - code 0 to 4, codes 5 to 7 act as 4
+   * - FR
+     - input
+     - logic
+     - fast restore enable, static; low leaves the IP as without the restore
    * - READY
      - output
      - logic
-     - high from cycle 96 after EN rises
+     - high from cycle 96 after EN rises, low during a restore
 
 Modes
 -----
@@ -105,6 +109,18 @@ Modes
      - 0
      - code
      - filter output
+   * - Restore pull
+     - 0 to 31 after a restore starts
+     - 1
+     - 1
+     - code
+     - pulled to VB through the switch
+   * - Restore settle
+     - 32 to 63 after a restore starts
+     - 0
+     - 0
+     - code
+     - held by the pseudo-resistor, READY low
 
 BOOST, BOOST_BIAS and BR are internal to the IP. In power-down the supply current is
 below 20 nA at every corner with CLK running. VA keeps the charge of Cin only for a
@@ -207,6 +223,42 @@ it stops the clock.
    sequencer's outputs, drawn from its cycle counts. Middle: VA and VB at tt. Bottom:
    VA - VB at every corner, with the 2 mV band. Transistors with the extracted core, from
    the wakeup bench's data of the CI run of 2026-12-25 on commit b153b29.
+
+Fast restore
+------------
+
+An electrode step moves VA by up to several hundred millivolts. At the lowest code the
+stack then brings VA back in seconds (2.4 s for +300 mV and 0.45 s for -300 mV on the
+model, Model records page), which would cost a duty-cycled patch its whole burst. With
+FR high the IP restores by itself. A window comparator on the sequencer's switched
+supply flags OUTW while VA - VB lies outside its window, and the sequencer samples the
+flag through two flops on its gated clock. Four high samples in a row start a restore:
+the sequencer sets its count back to 32 and drops READY, so BOOST and BOOST_BIAS pull VA
+to VB through the switch for 32 cycles and the filter settles for 32 more, while the
+branches keep the code. READY returns 64 cycles after the restore starts, and a restore
+that finds VA still outside the window (an open electrode, say) starts again after
+another four samples. Once started a restore runs to its end whatever FR does; EN
+falling resets it with the rest of the logic.
+
+The clock reaches the sequencer only while it has work. In Run with FR high, a latch in
+front of the always-on clock gate passes the sequencer's clock request while CLK is low,
+so an asynchronous OUTW edge never cuts a clock pulse short. The request stays up from
+OUTW's first high sample until a low sample has cleared the count, so two short
+excursions far apart never add up to a restore. With FR low the comparator's bias is cut
+at its foot, OUTW is clamped low and the IP behaves as without the restore.
+
+The comparator needs 40 to 80 us after EN (or FR) rises before OUTW is valid, as its
+tails charge its sources from VSS. After a wake-up with FR high it is ready long before
+READY; after FR rises in Run a step within that time is not flagged.
+
+.. figure:: restore.png
+
+   Restore after a +300 mV and a -300 mV electrode step at the lowest code. Top: OUTW,
+   BOOST, BOOST_BIAS and READY in the +300 mV run at tt. Middle: VA and VB at tt.
+   Bottom: VA - VB at every corner with the 2 mV band. Transistors with the extracted
+   core, from the restore bench's data of {restore_run}.
+
+{restore_tables}
 
 Results
 -------
@@ -416,16 +468,28 @@ Behavioural model
 
 veriloga/hpf.va holds one Verilog-A module, hpf_model, for system simulation. It is
 compiled with OpenVAF (``make model`` writes build/model/hpf.osdi) and loaded in ngspice
-with ``pre_osdi``. Its pins are IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1 to BR4, VDD
-and VSS, and the sequencer's outputs drive BOOST, BOOST_BIAS and BR as voltages (the
-mixed-signal bench takes them from the RTL through d_cosim). The card holds the 200 fF
-load, so a bench must not add its own.
+with ``pre_osdi``. Its pins are IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1 to BR4, FR,
+OUTW, VDD and VSS, and the sequencer's outputs drive BOOST, BOOST_BIAS and BR as voltages
+(the mixed-signal bench takes them from the RTL through d_cosim, and feeds OUTW back to
+it). The card holds the 200 fF load, so a bench must not add its own.
 
 It contains Cin, the stack law written from the replica's gate line, the code current
 from the branch pins, U_T from the simulator's temperature, VB following VCM plus the
 servo offset through the servo's time constant, the boost switch as a conductance, the
-follower's sink current in each boost state, the leakage into VA, and power-down. The
-model bench writes the card (hpf_model.params) at each corner.
+follower's sink current in each boost state, the leakage into VA, power-down, and the
+fast restore's window comparator. The model bench writes the card (hpf_model.params) at
+each corner.
+
+The comparator drives OUTW from 0 to VDD while VA - VB lies above trip_pos or below
+trip_neg, with EN and FR both high, and holds it low otherwise. Its flag follows through
+a first-order lag (restore_tau, 0.5 us), and while it is high both trips move inward by
+the hysteresis, so it latches as the transistor block does. The model bench finds the
+trips on cells/hpf_restore.spice at each corner, from a triangle of VA 200 mV either side
+of VB at 20 mV/ms, with VNB from a diode-connected sg13_lv_nmos finger fed 10 nA. The
+card's hysteresis is the mean of the two sides. Without that cell the card leaves the
+trips out and the model's defaults hold (+125 and -115 mV, 3 mV of hysteresis). The
+model bench prints the trips and releases it found. With FR low the comparator changes
+nothing in the filter.
 
 K is not one number. It rises with the code current, slowly over the low codes and faster
 at the top, where the replica's fingers come near moderate inversion. The card gives it

@@ -269,3 +269,68 @@ b153b29, stand beside them in the README's table.
        a test holds the pdown bench's copy to the top cell, and the datasheet gives one
        IREF figure.
      - thd stretch row; wakeup rows (``va_start``); tests/test_pdown_copy.py; datasheet
+
+Review of the fast-restore plan
+-------------------------------
+
+The plan for the fast restore was reviewed before design, and five cases came out (G1 to
+G5). The rows named below are project rows in signoff/hpf.toml, and their figures are in
+the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A comparator gate on VA leaks into VA's rest budget: an lv gate of 0.25 um2 leaks
+       0.18 to 0.66 pA biased and up to 32 pA unbiased at ff, 70 C, against about 0.07 pA
+       that the lowest code leaves.
+     - blocks va_rest and offset
+     - Both pairs are thick-oxide PMOS devices, which carry no gate current in the kit's
+       model, so the comparator senses VA itself and needs no coupled node. Every inner
+       node is pulled to a rail while the enable is low.
+     - restore_gate_va (enabled, disabled and power-down, every corner); va_rest and offset
+       with the comparator on, va_rest_fr_low and offset_fr_low with it off
+   * - G2
+     - The window ignored the stack's rectification: a 100 mVpp sine at ten times f_c puts
+       49 mV across the stack and shifts the baseline by about 20 mV.
+     - false restores on in-band signals
+     - Trips near +125 and -115 mV at tt, set by finger ratios in weak inversion, with
+       4 to 6 mV of hysteresis.
+     - trip_pos and trip_neg (mean +- 3 sigma of 30 samples, every corner); restore_need
+       on the thd bench, which with trip_pos bounds the false-restore margin; the
+       false-restore record on the model
+   * - G3
+     - With the clock running only while OUTW is high, no edge samples OUTW low, so two
+       short excursions add up to four samples; an OUTW edge late in CLK's high phase
+       sends runts to every flop.
+     - restores on glitches; clock runts
+     - OUTW, qualified by FR, requests the clock through a latch that passes the request
+       only while CLK is low. The sequencer samples OUTW through two flops and holds its
+       request until a low sample has cleared the count. A restore runs to its end.
+     - the sequencer's self-checking bench (entry, four samples, a low sample clearing the
+       count, two short excursions, repeat, READY low, FR low, FR and EN falling
+       mid-restore, no gated edge off a CLK edge); restore_boost_cycles,
+       restore_ready_cycles, restore_detect_cycles
+   * - G4
+     - A wake-up run continued through a step and 150 us would pass sign-off's 30 minutes
+       a run, and the false-restore case needs about 0.5 s of circuit time.
+     - breaks CI
+     - The restore rows have runs of their own, 82 us long, which start in Run with the
+       sequencer's flops set at the operating point. The false-restore case runs on the
+       Verilog-A model.
+     - restore rows; ``make records``; a test holds the presets to the gate netlist
+   * - G5
+     - An unbiased comparator leaves OUTW undefined, and if it drifts high the clock runs
+       in Run; power-down has about 9 nA left at ff_hot.
+     - supply with FR low; pdown
+     - The comparator sits on the sequencer's switched supply, so it has none in
+       power-down. Its bias is cut at the foot, where the bias string sits at a negative
+       V_GS, and OUTW is clamped low by the inverted enable.
+     - supply (FR low) and supply_fr_high at tt; pdown (FR high) and pdown_fr_low at every
+       corner; restore_idd; seq_run_clock and restore_after_clock

@@ -549,3 +549,94 @@ tried on them are in "Whole-circuit run time with the core extracted" above. In 
 wake-up run of the CI run on c3f53cd, about 160 time points fall in each microsecond
 while the sequencer counts, about 70 of them at 10 to 30 ps steps inside the nanosecond after
 each rising clock edge, against 65 a microsecond once READY has stopped the count.
+
+Restore comparator
+------------------
+The comparator's inputs are thick-oxide PMOS pairs, because the kit's hv model carries
+no gate current and an lv gate of 0.25 um2 on VA leaks 0.2 to 2 pA at ff, 70 C. The
+first cuts failed as follows (``signoff sim`` of the restore_trip bench, 2026-12-26):
+
+- An lv NMOS gain stage leaked 0.9 nA a device at V_GS = 0 at ff, 70 C, more than its
+  1.8 nA load, so the shared node stayed low and nothing tripped. Thick-oxide gain
+  devices leak pA there.
+- lv PMOS tails and bias mirror held all of VDDL with the enable low and drew 0.24 nA at
+  ff, 70 C. An hv mirror draws 25 pA.
+- lv mirror diodes at w=4u l=4u sat at 15 mV of V_GS at ff, 70 C, and at w=1u l=16u at
+  74 mV, both partly out of saturation, which put the ff trips at +169 and -156 mV.
+  Strings of three w=0.5u l=10u devices (the model's longest lv length) hold about
+  90 mV and bring the ff trips to about +150 and -140 mV.
+- Hysteresis from a switched narrow mirror device gave 10 mV at tt, 3.5 mV at ss_cold
+  and 27 mV at ff_hot, because narrow long lv devices track the main device badly over
+  corners. Two unit input fingers that drop out when the comparator flips give 4 to 6 mV
+  at every corner.
+- With the pairs' wells on VDDL the enable time fell to 12 to 22 us, but a +300 mV step
+  took 3.2 us to flip the flag, as the step no longer coupled onto the sources. The wells
+  stay on the pairs' sources, and the enable time is 40 to 80 us.
+- Three-unit tails drew up to 19.6 nA in one ff_hot sample against the 20 nA budget;
+  two-unit tails draw at most 15.2 nA.
+- In 2 of 30 ss_cold samples the trip sweep's first point converged only through
+  ngspice's transient fallback. The bench now raises itl1 and itl2.
+
+Restore in the model and its records
+------------------------------------
+- Adding hpf_restore to the model bench's cell list stopped sign-off while the cell was
+  not yet in the library. The model bench reads the cell's schematic, as it reads the
+  splitter's.
+- An analog pulse clock in the model records forced a time point at every edge, about
+  5.6 ms of CPU a microsecond, hours for an 8 s record. A clock made inside Icarus, and a
+  digital oscillator feeding d_cosim directly, both stopped with 'time reversal' errors
+  when the solver stepped back. The records keep the free clock, its latch and gate in
+  XSPICE digital models and bring only the gated clock back through a bridge pair.
+- The first smooth flag (0.3 mV tanh width) tipped 0.6 mV ahead of each trip; at 0.1 mV
+  it tips 0.25 mV ahead, which the model's comment states.
+- Resampling the records onto 100 us would have blurred a 44 us restore, and had turned
+  the -300 mV step's peak into -194 mV where it is -280 mV; the records keep every point.
+
+Restore logic and its clock at transistor level
+-----------------------------------------------
+The first cut of the restore logic was a machine of its own beside the wake-up count: 21
+flops and 91 cells against the wake-up's 9 and 41. The sequencer's transistor deck took
+three times as long for its first 30 us at tt (about 150 s against 50 s, ngspice,
+2026-12-26). The restore now reuses the count: a restore sets it back to 32, so the
+wake-up's decode gives the 32 cycles of pull and 32 of settle, and in Run the count's two
+low bits count the high samples. One flop (settled) keeps the branches at the code through
+a restore. The netlist has 12 flops and 65 cells.
+
+The kit's latch clock gate (sg13g2_lgcp_1) between CLK and the flops stopped the
+sequencer's deck with 'timestep too small' at clock edges at trtol 3 (tt, 6.5 to 9.5 us),
+and a wake-up run at tt the same way at 8.5 us. An AND gate in its place stopped alike,
+while the same latch gate clocked beside a plain inverter that drove the flops ran
+through. The flops again take their clock from the always-on NAND and its inverter, as in
+the wake-up-only sequencer, and the enable latch sits ahead of the NAND. A latch gated by
+READY as well as FR closed just as the clock request fell at READY, and the sequencer's
+deck stopped at tt at that edge; gated by FR alone the latch closes only with CLK. With FR
+low it stays open, so the wake-up runs see no latch activity. The sequencer's deck then ran
+at every corner (signoff sim, 2026-12-26, 330 to 346 s a corner with eight runs side by
+side).
+
+The sequencer deck's first clock check in Run began at 102 us, on the falling edge that
+ends the last wake-up pulse, and read that pulse; it now begins at 102.2 us.
+
+Restore bench
+-------------
+- With EN high at the operating point, ngspice's default ordering filled the matrix with
+  about 19,000 nonzeros against about 3,000 in the wake-up deck, and factoring took a
+  quarter of the run. KLU brought the first 20 us at tt from 296 to 166 s.
+- At ss_cold the operating point with the comparator on did not converge (gmin and
+  source stepping failed), and the transient fallback left the comparator's bias off, so
+  OUTW never rose, and every restart of the integration (the switch to trtol 3) stopped
+  on node iref. Nodesets and a longer fallback did not help. The operating point is now
+  taken with FR low, which converges, FR rises 10 ns into the run, and the pairs' sources
+  are held near their working level for the first microsecond. At ss_cold the flag then
+  rose 49 ns after the step and the restore started 5.3 cycles after it (ngspice,
+  2026-12-26).
+- With the operating point fixed, the runs at trtol 3 after the step stopped on node
+  iref 10 to 15 us into the restore at tt and ss_cold, while BOOST_BIAS pulled VB, and at
+  ff_hot 0.13 us into the run; the same decks without KLU stopped at the same instant.
+  The restore decks with the wake-up-only logic had run through at tt. At trtol 1
+  throughout the first 20 us ran through at tt, so the restore deck stays at trtol 1.
+- The supply bench first raised FR after READY and measured 5 us later, while the
+  comparator was still biasing itself. FR is now high from the start, and falls for the
+  FR-low figure.
+- The first restore deck wrote OUTW and BOOST_BIAS into the windows file, which the
+  windows measure refuses; they go to a file of their own for the datasheet's plot.

@@ -239,3 +239,35 @@ def wiring_capacitance(text, cell, node):
             raise MeasureError(f"capacitor {words[0]} is negative")
         total += value
     return total
+
+
+def window_trips(time, swing, flag, level):
+    """Trips of the restore comparator from a slow triangle of swing = VA - VB.
+
+    The triangle starts at 0, goes up, down through 0 and back. The flag must rise and
+    fall once on each side, in that order. The result holds the two trips, where the
+    flag rises, and the two releases, where it falls.
+    """
+    time = _vector(time, "time")
+    swing = _vector(swing, "swing", time.size)
+    flag = _vector(flag, "flag", time.size)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time not strictly increasing")
+    if flag[0] > level:
+        raise MeasureError("flag high at the start of the triangle, with VA at VB")
+
+    high = flag > level
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    if edges.size != 4:
+        raise MeasureError(f"flag has {edges.size} edges, want a rise and a fall on each side")
+    points = []
+    for index in edges:
+        share = (level - flag[index]) / (flag[index + 1] - flag[index])
+        points.append(float(swing[index] + share * (swing[index + 1] - swing[index])))
+    trip_pos, release_pos, trip_neg, release_neg = points
+    if not trip_pos >= release_pos > 0 > release_neg >= trip_neg:
+        raise MeasureError(
+            "trips out of order: rise at {:+.4g}, fall at {:+.4g}, rise at {:+.4g}, "
+            "fall at {:+.4g} V".format(*points))
+    return {"trip_pos": trip_pos, "release_pos": release_pos,
+            "trip_neg": trip_neg, "release_neg": release_neg}

@@ -4,6 +4,7 @@ import argparse
 import datetime
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -14,13 +15,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.mixed import compile_model, model_card, run_ngspice  # noqa: E402
+from benches.mixed import (EN_RISE, PERIOD, compile_model, compile_sequencer, crossings,  # noqa: E402
+                           model_card, run_ngspice)
 from measure import MeasureError, wrdata  # noqa: E402
 from measure.settle import record, settle_time  # noqa: E402
 
 VCM = 0.35
 NOMINAL_HZ = [1.0, 3.0, 8.0, 24.0, 64.0]
 COLUMNS = ["time", "v(out)", "v(vb)"]
+RTL_COLUMNS = COLUMNS + ["v(boost)", "v(ready)", "v(outw)"]
 
 STEP_V = 0.3
 STEP_TIME = 0.1
@@ -28,11 +31,18 @@ STEP_STOP = 8.0
 STEP_BAND = 2e-3
 STEP_HOLD = 1.0
 STEPS = {"plus": STEP_V, "minus": -STEP_V}
+FR_LEVELS = {"low": 0, "high": 1}
+RESTORES_WANTED = {"low": 0, "high": 1}
 
 TONE_VPP = 0.1
 SETTLE_PERIODS = 30
 MEASURED_PERIODS = 10
 POINTS_PER_PERIOD = 512
+
+FALSE_CODES = [0, 4]
+FALSE_START = 200e-6
+FALSE_LENGTH = 0.5
+TRIPS_FILE = "trips.txt"
 
 DECK = """* model record: {title}
 .include {card}
@@ -47,13 +57,14 @@ rvcm vcmsrc vcm 10k
 ven en 0 {{vdd}}
 vboost boost 0 0
 vbias bias 0 0
+vfr fr 0 0
 {branches}
 
 * electrode side, 1 kOhm
 vin insrc 0 {source}
 rin insrc in 1k
 
-n1 in out vb vcm en boost bias br1 br2 br3 br4 vdd 0 hpfmod
+n1 in out vb vcm en boost bias br1 br2 br3 br4 fr outw vdd 0 hpfmod
 
 * wrdata prints time to nine digits, so the short steps at an edge can repeat a time.
 * We linearize onto the print step before writing.
@@ -64,6 +75,73 @@ set wr_singlescale
 tran {step} {stop} 0 {max_step}
 linearize
 wrdata {data} v(out) v(vb)
+.endc
+.end
+"""
+
+
+RTL_DECK = """* model record: {title}
+.include {card}
+.temp {temp}
+.param vdd={vdd}
+.option method=gear reltol=1e-4 abstol=1e-15
+
+* supply, reference, EN, code and FR
+vdd vdd 0 {{vdd}}
+vvcm vcmsrc 0 {vcm}
+rvcm vcmsrc vcm 10k
+ven ensrc 0 pwl(0 0 {en_rise} 0 {en_rise_end} {{vdd}})
+ren ensrc en 1k
+cen en 0 20f
+{controls}
+
+* clock gate
+* The free 1 MHz clock and the gate stay digital, because an analog clock source would
+* force a time point at every edge through seconds of record. Only the gated clock
+* crosses to analog and back: d_cosim fed straight from a digital edge between time
+* points stops on 'time reversal' when the solver steps back. The latch follows clk_req
+* while the clock is low, as in silicon.
+vrate rate 0 1
+aclock rate d_free clock
+.model clock d_osc cntl_array=[0 1] freq_array=[{frequency} {frequency}] duty_cycle=0.5
++ init_phase=180
+afreelow d_free d_free_n inverter
+.model inverter d_inverter
+alatch d_clkreq d_free_n NULL NULL d_enable NULL latch
+.model latch d_dlatch ic=1
+agate [d_free d_enable] d_gated gate
+.model gate d_and
+aclockout [d_gated] [clkgated] bridge_out
+rclk clkgated clk 1k
+cclk clk 0 20f
+
+* sequencer RTL
+aadc [outw fr ctrl2 ctrl1 ctrl0 en clk] [d_outw d_fr d_ctrl2 d_ctrl1 d_ctrl0 d_en d_clk] bridge_in
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+asequencer [d_outw d_fr d_ctrl2 d_ctrl1 d_ctrl0 d_en d_clk]
++ [d_clkreq d_ready d_br4 d_br3 d_br2 d_br1 d_bias d_boost] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]
+adac [d_ready d_br4 d_br3 d_br2 d_br1 d_bias d_boost]
++ [ready_drive br4_drive br3_drive br2_drive br1_drive bias_drive boost_drive] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=2n t_fall=2n
+{loads}
+
+* electrode side, 1 kOhm
+vin insrc 0 {source}
+rin insrc in 1k
+
+n1 in out vb vcm en boost bias br1 br2 br3 br4 fr outw vdd 0 hpfmod
+.ic v(out)={vcm}
+
+* These records keep every time point rather than linearize onto a step that would
+* blur the restore, so wrdata prints enough digits to keep the short steps apart.
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+tran {step} {stop} 0 {max_step}
+wrdata {data} v(out) v(vb) v(boost) v(ready) v(outw)
 .endc
 .end
 """
@@ -122,6 +200,15 @@ def recovery(time, baseline, step_time, band=STEP_BAND, hold=STEP_HOLD):
     return rest, peak, settle_time(time, error, band, start=step_time, hold=hold)
 
 
+def boost_pulses(time, boost, ready, level):
+    """BOOST pulses that start after READY first rises, and the time READY rose."""
+    rises = crossings(time, ready, level, 1)
+    if not rises:
+        raise MeasureError("READY never rises")
+    pulses = [t for t in crossings(time, boost, level, 1) if t > rises[0]]
+    return len(pulses), rises[0]
+
+
 # Runs
 
 def branches(code):
@@ -138,13 +225,56 @@ def simulate(folder, tag, title, code, source, step, stop, max_step, setup):
     return wrdata.read(data, COLUMNS)
 
 
-def electrode_step(folder, name, size, setup):
+def rtl_controls(code, fr):
+    bits = [(code >> k) & 1 for k in range(3)] + [fr]
+    names = ["ctrl0", "ctrl1", "ctrl2", "fr"]
+    return "\n".join(f"v{name} {name}src 0 {'{vdd}' if bit else 0}\nr{name} {name}src {name} 1k\n"
+                     f"c{name} {name} 0 20f" for name, bit in zip(names, bits))
+
+
+def simulate_rtl(folder, tag, title, code, fr, source, step, stop, max_step, setup):
+    deck = folder / f"{tag}.sp"
+    data = folder / f"{tag}.txt"
+    data.unlink(missing_ok=True)
+    loads = "\n".join(f"r{name} {name}_drive {name} 4k\nc{name} {name} 0 20f"
+                      for name in ("boost", "bias", "br1", "br2", "br3", "br4", "ready"))
+    deck.write_text(RTL_DECK.format(
+        title=title, card=setup["card"], temp=setup["temp"], vdd=setup["vdd"], vcm=VCM,
+        en_rise=EN_RISE, en_rise_end=EN_RISE + 2e-9, controls=rtl_controls(code, fr),
+        frequency=1 / PERIOD, vvp=setup["vvp"], loads=loads, source=source, osdi=setup["osdi"], step=step, stop=stop,
+        max_step=max_step, data=data))
+    run_ngspice(deck, setup["timeout"])
+    return wrdata.read(data, RTL_COLUMNS)
+
+
+def electrode_step(folder, name, size, fr_name, setup):
     source = f"pwl(0 {VCM} {STEP_TIME} {VCM} {STEP_TIME + 10e-6} {VCM + size})"
-    table = simulate(folder, f"step_{name}", f"{1000 * size:+.0f} mV electrode step, code 0", 0,
-                     source, 100e-6, STEP_STOP, 1e-3, setup)
+    table = simulate_rtl(folder, f"step_{name}_fr_{fr_name}",
+                         f"{1000 * size:+.0f} mV electrode step, code 0, FR {fr_name}", 0,
+                         FR_LEVELS[fr_name], source, 100e-6, STEP_STOP, 1e-3, setup)
+    time = table["time"]
     baseline = table["v(out)"] - table["v(vb)"]
-    rest, peak, settled = recovery(table["time"], baseline, STEP_TIME)
-    return {"rest_mv": 1e3 * rest, "peak_mv": 1e3 * peak, "recovery_s": settled}
+    rest, peak, settled = recovery(time, baseline, STEP_TIME)
+    restores, _ = boost_pulses(time, table["v(boost)"], table["v(ready)"], setup["vdd"] / 2)
+    return {"rest_mv": 1e3 * rest, "peak_mv": 1e3 * peak, "recovery_s": settled,
+            "restores": restores}
+
+
+def false_restore(folder, code, setup):
+    frequency = 10 * NOMINAL_HZ[code]
+    source = f"sin({VCM} {TONE_VPP / 2} {frequency:g} {FALSE_START:g})"
+    table = simulate_rtl(folder, f"false_code{code}",
+                         f"{1000 * TONE_VPP:.0f} mVpp at {frequency:g} Hz, code {code}, FR high",
+                         code, 1, source, 1 / frequency / 256, FALSE_START + FALSE_LENGTH,
+                         1 / frequency / 256, setup)
+    time = table["time"]
+    level = setup["vdd"] / 2
+    restores, ready = boost_pulses(time, table["v(boost)"], table["v(ready)"], level)
+    flags = [t for t in crossings(time, table["v(outw)"], level, 1) if t > ready]
+    after = time > ready
+    baseline = table["v(out)"][after] - table["v(vb)"][after]
+    return {"frequency_hz": frequency, "restores": restores, "flags": len(flags),
+            "high_mv": 1e3 * float(baseline.max()), "low_mv": 1e3 * float(baseline.min())}
 
 
 def tone(folder, code, setup):
@@ -184,7 +314,16 @@ def table(header, rows):
     return "\n".join(line.rstrip() for line in lines)
 
 
-def page(setup, steps, tones, failures):
+def duration(seconds):
+    if seconds >= 0.1:
+        return f"{seconds:.3f} s"
+    if seconds >= 1e-4:
+        return f"{1e3 * seconds:.2f} ms"
+    return f"{1e6 * seconds:.1f} us"
+
+
+def page(setup, steps, tones, falses, failures):
+    trip_values, trip_source = setup["trips"]
     lines = [
         ".. Generated by scripts/model_records.py (make records). Rerun it rather than editing.",
         "",
@@ -194,35 +333,72 @@ def page(setup, steps, tones, failures):
         "These records take seconds of simulated time, so they run on the Verilog-A model of the "
         "filter rather than on transistors and stay out of CI. Every figure on this page comes "
         f"from the model ({setup['model']}) with {setup['card_source']}, at corner "
-        f"{setup['corner']} ({setup['temp']:g} C, {setup['vdd']:g} V). The model's control pins "
-        "are held by DC sources, so the filter is in run with BOOST low.",
+        f"{setup['corner']} ({setup['temp']:g} C, {setup['vdd']:g} V). The restore comparator "
+        f"trips at {1e3 * trip_values['trip_pos']:+.1f} and {1e3 * trip_values['trip_neg']:+.1f} "
+        f"mV of VA - VB ({trip_source}). In the electrode steps and the false-restore runs the "
+        "sequencer's RTL drives the model through d_cosim from EN, as in the mixed-signal bench, "
+        "but behind a clock gate that lets its 1 MHz clock through only while it asks for it, as "
+        "in silicon. In the distortion runs DC sources hold the control pins, so the filter is "
+        "in run with BOOST low.",
         "",
         f"Run: {setup['run']}.",
         "",
         "Electrode step",
         "--------------",
         "",
-        f"At the lowest code a {1000 * STEP_V:.0f} mV step reaches IN through 1 kOhm at "
-        f"{STEP_TIME:g} s, and we time how long the baseline (VA - VB) takes to come back within "
-        f"{1e3 * STEP_BAND:g} mV of its rest value for good. The record runs to {STEP_STOP:g} s, "
-        f"and the baseline must then have stayed in band for at least {STEP_HOLD:g} s. Because the "
-        "stack conducts far more in one direction than the other, both polarities are run.",
+        f"EN rises at {1e6 * EN_RISE:g} us with the lowest code, and after the wake-up a "
+        f"{1000 * STEP_V:.0f} mV step reaches IN through 1 kOhm at {STEP_TIME:g} s. We time how "
+        f"long the baseline (VA - VB) takes to come back within {1e3 * STEP_BAND:g} mV of its "
+        f"rest value for good. The record runs to {STEP_STOP:g} s, and the baseline must then have "
+        f"stayed in band for at least {STEP_HOLD:g} s. Because the stack conducts far more in one "
+        "direction than the other, both polarities are run. With FR low the stack alone brings "
+        "the baseline back. With FR high the comparator flags the step and the sequencer starts "
+        "a fast restore, which ties VA to VB through the boost switch. Restores counts the BOOST "
+        "pulses after READY first rose: one is wanted with FR high and none with FR low.",
         "",
     ]
     rows = []
     for name, size in STEPS.items():
-        found = steps.get(name)
-        if found is None:
-            rows.append([f"{1000 * size:+.0f}", "failed", "failed", "failed"])
-        else:
-            rows.append([f"{1000 * size:+.0f}", f"{found['rest_mv']:.3f}", f"{found['peak_mv']:.1f}",
-                         f"{found['recovery_s']:.3f}"])
-    lines += [table(["Step (mV)", "Rest (mV)", "Peak excursion (mV)", "Recovery (s)"], rows), ""]
+        for fr_name in FR_LEVELS:
+            found = steps.get((name, fr_name))
+            if found is None:
+                rows.append([f"{1000 * size:+.0f}", fr_name] + ["failed"] * 4)
+            else:
+                rows.append([f"{1000 * size:+.0f}", fr_name, f"{found['rest_mv']:.3f}",
+                             f"{found['peak_mv']:.1f}", duration(found["recovery_s"]),
+                             str(found["restores"])])
+    lines += [table(["Step (mV)", "FR", "Rest (mV)", "Peak excursion (mV)", "Recovery",
+                     "Restores"], rows), ""]
     lines += [
         ".. figure:: electrode_step.png",
         "",
-        "   Baseline after the electrode step at the lowest code, from the model.",
+        "   Baseline after the electrode step at the lowest code with FR low (top) and FR high "
+        "(bottom left), and VA - VB in the false-restore runs (bottom right), from the model in "
+        f"the run above ({setup['run']}).",
         "",
+        "False restore",
+        "-------------",
+        "",
+        f"A restore must not start on signal. With FR high, after the wake-up, a "
+        f"{1000 * TONE_VPP:.0f} mVpp sine at ten times the nominal corner frequency reaches IN "
+        f"from {1e6 * FALSE_START:g} us for {FALSE_LENGTH:g} s, at the lowest and at the highest "
+        "code. We count the BOOST pulses after READY, which should be none, and the times OUTW "
+        "rose, and give the highest and lowest VA - VB after READY. The baseline shift of the "
+        "distortion runs below adds to the positive side.",
+        "",
+    ]
+    rows = []
+    for code in FALSE_CODES:
+        found = falses.get(code)
+        frequency = f"{10 * NOMINAL_HZ[code]:g}"
+        if found is None:
+            rows.append([str(code), frequency] + ["failed"] * 4)
+        else:
+            rows.append([str(code), frequency, str(found["restores"]), str(found["flags"]),
+                         f"{found['high_mv']:+.1f}", f"{found['low_mv']:+.1f}"])
+    lines += [table(["Code", "f (Hz)", "Restores", "OUTW rises", "Highest VA - VB (mV)",
+                     "Lowest VA - VB (mV)"], rows), ""]
+    lines += [
         "Distortion and baseline shift",
         "-----------------------------",
         "",
@@ -248,10 +424,10 @@ def page(setup, steps, tones, failures):
                      "Shift (mV)", "Drift (mV)"], rows), ""]
     lines += ["Failures", "--------", ""]
     if failures:
-        lines += ["These records did not complete:", ""]
+        lines += ["These records did not complete or did not give what they should:", ""]
         lines += [f"- {message}" for message in failures]
     else:
-        lines.append("Every record completed.")
+        lines.append("Every record completed and gave what it should.")
     lines.append("")
     return "\n".join(lines)
 
@@ -279,27 +455,75 @@ def main(argv=None):
     card = model_card(args.card, args.corner)
     osdi = compile_model(folder, args.osdi)
     setup = {"card": card, "osdi": osdi, "vdd": vdd, "temp": temp,
-             "corner": args.corner, "timeout": args.timeout,
+             "corner": args.corner, "timeout": args.timeout, "vvp": compile_sequencer(folder),
              "card_source": args.source or f"the card {_shown(card)}", "run": run_name(),
-             "card_name": _shown(card), "model": _shown(osdi if args.osdi else ROOT / "veriloga/hpf.va")}
+             "card_name": _shown(card), "model": _shown(osdi if args.osdi else ROOT / "veriloga/hpf.va"),
+             "trips": trips(card)}
+    write_trips(folder, setup["trips"][0])
 
-    failures, steps, tones = [], {}, {}
+    failures, steps, tones, falses = [], {}, {}, {}
     for name, size in STEPS.items():
+        for fr_name, wanted in RESTORES_WANTED.items():
+            label = f"{1000 * size:+.0f} mV electrode step, FR {fr_name}"
+            try:
+                found = steps[(name, fr_name)] = electrode_step(folder, name, size, fr_name, setup)
+            except (MeasureError, subprocess.TimeoutExpired) as error:
+                failures.append(f"{label}: {error}")
+                continue
+            if found["restores"] != wanted:
+                failures.append(f"{label}: {found['restores']} restores, want {wanted}")
+    for code in FALSE_CODES:
         try:
-            steps[name] = electrode_step(folder, name, size, setup)
+            found = falses[code] = false_restore(folder, code, setup)
         except (MeasureError, subprocess.TimeoutExpired) as error:
-            failures.append(f"{1000 * size:+.0f} mV electrode step: {error}")
+            failures.append(f"false-restore run at code {code}: {error}")
+            continue
+        if found["restores"]:
+            failures.append(f"false-restore run at code {code}: {found['restores']} restores")
     for code in range(5):
         try:
             tones[code] = tone(folder, code, setup)
         except (MeasureError, subprocess.TimeoutExpired) as error:
             failures.append(f"tone at code {code}: {error}")
 
-    args.doc.write_text(page(setup, steps, tones, failures))
+    args.doc.write_text(page(setup, steps, tones, falses, failures))
     for message in failures:
         print(f"FAIL {message}", file=sys.stderr)
     print(f"wrote {args.doc}, {len(failures)} failed records")
     return 1 if failures else 0
+
+
+def trips(card, source=ROOT / "veriloga/hpf.va"):
+    """The comparator's trips in volts from the card or else hpf.va, and which it was."""
+    values = {}
+    for name in ("trip_pos", "trip_neg"):
+        found = re.search(rf"(?im)^\+\s*{name}\s*=\s*(\S+)", Path(card).read_text())
+        if found:
+            values[name] = float(found[1])
+    if len(values) == 2:
+        where = "from the card"
+    elif not values:
+        for name in ("trip_pos", "trip_neg"):
+            found = re.search(rf"parameter\s+real\s+{name}\s*=\s*([-+0-9.eE]+)", source.read_text())
+            if not found:
+                raise MeasureError(f"no default {name} in {source}")
+            values[name] = float(found[1])
+        where = "hpf.va's defaults, since the card gives none"
+    else:
+        raise MeasureError(f"{card} gives only one of trip_pos and trip_neg")
+    return values, where
+
+
+def write_trips(folder, values):
+    """The trips for the plot, in volts."""
+    (folder / TRIPS_FILE).write_text(f"{values['trip_pos']:.6g} {values['trip_neg']:.6g}\n")
+
+
+def read_trips(folder):
+    text = (folder / TRIPS_FILE).read_text().split()
+    if len(text) != 2:
+        raise MeasureError(f"{folder / TRIPS_FILE} holds {len(text)} values, want 2")
+    return float(text[0]), float(text[1])
 
 
 def run_name():

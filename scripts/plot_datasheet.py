@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Datasheet plots from the ac and wakeup benches' data of one sign-off run
+# Datasheet plots from the ac, wakeup and restore benches' data of one sign-off run
 import argparse
 import sys
 from pathlib import Path
@@ -16,10 +16,16 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 OFFSETS = ["0.2", "-0.2"]
 VCM = 0.35
 
-# wake-up deck's timing: EN at 10 us, clock edges at 0.5 us past each microsecond
-EN_US = 10.0
-FIRST_EDGE_US = 10.5
+# wake-up deck's timing: EN at 2 us, clock edges at 0.5 us past each microsecond
+EN_US = 2.0
+FIRST_EDGE_US = 2.5
 CYCLE_US = 1.0
+WAKEUP_END_US = 124
+
+# restore deck's timing: the electrode step at 2.2 us
+STEPS = ["0.3", "-0.3"]
+STEP_US = 2.2
+RESTORE_END_US = 82.2
 
 
 def ac_corners(folder, output):
@@ -56,7 +62,7 @@ def wakeup(folder, output):
                                 gridspec_kw={"height_ratios": [1.1, 1.4, 1.4]})
 
     # digital lines
-    time_us = np.linspace(0, 132, 6601)
+    time_us = np.linspace(0, WAKEUP_END_US, 6201)
     boost, bias, ready = sequence(time_us)
     lines = [("EN", time_us >= EN_US), ("BOOST", boost), ("BOOST_BIAS", bias),
              ("BR[4:1] = 1111", boost), ("READY", ready)]
@@ -95,10 +101,60 @@ def wakeup(folder, output):
     axes[2].axhspan(-2, 2, color="green", alpha=0.1)
     axes[2].set_ylim(-6, 6)
     axes[2].set_ylabel("VA - VB (mV)")
-    axes[2].set_xlabel("time (us), EN rises at 10 us")
+    axes[2].set_xlabel(f"time (us), EN rises at {EN_US:g} us")
     axes[2].legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.3), ncol=3)
     axes[2].grid(True, alpha=0.3)
-    axes[2].set_xlim(0, 132)
+    axes[2].set_xlim(0, WAKEUP_END_US)
+
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def restore(folder, output):
+    figure, axes = plt.subplots(3, 1, figsize=(6.5, 6.9), dpi=100, sharex=True,
+                                gridspec_kw={"height_ratios": [1.1, 1.4, 1.4]})
+
+    # digital lines of the +300 mV run at tt, as simulated
+    names = ["v(xdut.outw)", "v(xdut.boost)", "v(xdut.boost_bias)", "v(ready)"]
+    table = wrdata.read(folder / "tt_step_0.3" / "lines.txt", ["time", *names])
+    time_us = 1e6 * table["time"]
+    swing = table["v(ready)"].max()
+    for row, (name, label) in enumerate(zip(names, ["OUTW", "BOOST", "BOOST_BIAS", "READY"])):
+        base = -1.5 * row
+        axes[0].plot(time_us, base + table[name] / swing, color="black", lw=1)
+        axes[0].text(-1.5, base + 0.3, label, ha="right", fontsize=7)
+    axes[0].axvline(STEP_US, color="grey", lw=0.5, ls=":")
+    axes[0].text(STEP_US + 0.5, 1.2, "step", fontsize=6)
+    axes[0].set_yticks([])
+    axes[0].set_ylim(-5, 1.8)
+
+    # VA and VB, both steps at tt
+    for step, color in zip(STEPS, ["tab:red", "tab:blue"]):
+        table = wrdata.read(folder / f"tt_step_{step}" / "restore.txt",
+                            ["time", "v(out)", "v(xdut.vb)"])
+        axes[1].plot(1e6 * table["time"], table["v(out)"], color=color, lw=1,
+                     label=f"VA, {1000 * float(step):+.0f} mV step")
+        axes[1].plot(1e6 * table["time"], table["v(xdut.vb)"], color=color, lw=0.8, ls="--",
+                     label=f"VB, {1000 * float(step):+.0f} mV step")
+    axes[1].set_ylabel("voltage (V), tt")
+    axes[1].legend(fontsize=6, loc="upper right", ncol=2)
+    axes[1].grid(True, alpha=0.3)
+
+    # VA - VB, every corner and step
+    for corner, color in zip(CORNERS, ["black", "tab:blue", "tab:red"]):
+        for step, style in zip(STEPS, ["-", "--"]):
+            table = wrdata.read(folder / f"{corner}_step_{step}" / "restore.txt",
+                                ["time", "v(out)", "v(xdut.vb)"])
+            difference = 1000 * (table["v(out)"] - table["v(xdut.vb)"])
+            axes[2].plot(1e6 * table["time"], difference, color=color, ls=style, lw=0.8,
+                         label=f"{corner}, {1000 * float(step):+.0f} mV")
+    axes[2].axhspan(-2, 2, color="green", alpha=0.1)
+    axes[2].set_ylim(-6, 6)
+    axes[2].set_ylabel("VA - VB (mV)")
+    axes[2].set_xlabel(f"time (us), electrode step at {STEP_US:g} us")
+    axes[2].legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.3), ncol=3)
+    axes[2].grid(True, alpha=0.3)
+    axes[2].set_xlim(0, RESTORE_END_US)
 
     figure.tight_layout()
     figure.savefig(output)
@@ -111,6 +167,7 @@ def main():
     args = parser.parse_args()
     ac_corners(args.run / "ac", args.out / "ac_corners.png")
     wakeup(args.run / "wakeup", args.out / "wakeup.png")
+    restore(args.run / "restore", args.out / "restore.png")
 
 
 if __name__ == "__main__":

@@ -18,9 +18,8 @@ module hpf_seq_tb;
     logic       ready;
     logic       clk_req;
 
-    // Clock gate as in hpf_logic: FR or a low READY lets CLK through to the latch
-    // gate, whose enable follows clk_req only while the clock is low.
-    logic       clk_run;
+    // Clock gate as in hpf_logic: with FR high a latch passes clk_req while CLK
+    // is low; with FR low it stays open.
     logic       gate_open;
     logic       gclk;
 
@@ -45,11 +44,10 @@ module hpf_seq_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    assign clk_run = clk & rst_n & (~ready | fr);
     always_latch
-        if (!clk_run)
+        if (!(clk && fr))
             gate_open = clk_req;
-    assign gclk = clk_run & gate_open;
+    assign gclk = clk & rst_n & gate_open;
 
     // Gated clock edges
     // A gated edge away from a CLK edge would be a runt that the flops may half see.

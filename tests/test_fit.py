@@ -243,3 +243,59 @@ def test_wiring_of_a_schematic_is_zero(cases):
 def test_wiring_rejects_missing_or_garbled(cases, name, cell, node):
     with pytest.raises(MeasureError):
         fit.wiring_capacitance((cases / name).read_text(), cell, node)
+
+
+# Restore comparator trips
+
+def triangle(trips=(0.125, 0.121, -0.115, -0.111), swing=0.2, points=4001):
+    """Flag of an ideal window comparator on a triangle of VA - VB, 0 to 1.2 V."""
+    time = np.linspace(0, 4, points)
+    va = np.interp(time, [0, 1, 3, 4], [0, swing, -swing, 0])
+    trip_pos, release_pos, trip_neg, release_neg = trips
+    flag = np.zeros_like(time)
+    high = False
+    for k, v in enumerate(va):
+        if high:
+            high = not release_neg < v < release_pos
+        else:
+            high = not trip_neg < v < trip_pos
+        flag[k] = 1.2 * high
+    return time, va, flag
+
+
+def test_window_trips_known():
+    found = fit.window_trips(*triangle(), 0.6)
+
+    step = 0.4 / 2000
+    assert found["trip_pos"] == pytest.approx(0.125, abs=step)
+    assert found["release_pos"] == pytest.approx(0.121, abs=step)
+    assert found["trip_neg"] == pytest.approx(-0.115, abs=step)
+    assert found["release_neg"] == pytest.approx(-0.111, abs=step)
+
+
+def test_window_trips_never_trips():
+    with pytest.raises(MeasureError, match="0 edges"):
+        fit.window_trips(*triangle(swing=0.1), 0.6)
+
+
+def test_window_trips_high_at_rest():
+    time, va, flag = triangle()
+    flag[:10] = 1.2
+
+    with pytest.raises(MeasureError, match="flag high at the start"):
+        fit.window_trips(time, va, flag, 0.6)
+
+
+def test_window_trips_inverted_flag():
+    time, va, flag = triangle()
+
+    with pytest.raises(MeasureError):
+        fit.window_trips(time, va, 1.2 - flag, 0.6)
+
+
+def test_window_trips_out_of_order():
+    # a trip below zero on the rising side
+    time, va, flag = triangle()
+
+    with pytest.raises(MeasureError, match="out of order"):
+        fit.window_trips(time, -va, flag, 0.6)

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from benches.mixed import (PERIOD, crossings, farthest, judge, main, model_card,
+from benches.mixed import (PERIOD, STEP_RISE, VCM, crossings, deck_text, farthest, judge,
+                           judge_restore, main, model_card, restore_schedule, step_source,
                            worst_error)
 from measure import MeasureError
 
@@ -157,6 +158,140 @@ def test_judge_no_enable():
     failures, figures = judge(table, 0, 0.2, VDD)
 
     assert failures and figures == {}
+
+
+# Restore runs judged on ideal waveforms
+
+def restore_run(fr, delay=6, pull=32, settle=32, skip=(), late=0.0):
+    """A wake-up at code 0 and the two electrode steps, each restored after delay cycles."""
+    steps, stop, _ = restore_schedule(fr)
+    time = np.arange(0, stop, 5e-9)
+    edges = 0.5e-6 + PERIOD * np.arange(round(stop / PERIOD) + 1)
+    cycle0 = 10.5e-6
+
+    def at(cycle):
+        return cycle0 + cycle * PERIOD
+
+    boost, bias, ready = ([at(0)], [at(64)]), ([at(32)], [at(64)]), ([at(96)], [])
+    outw = ([], [])
+    error = np.where(time > at(90), 0.0, 0.2)
+    request = time < at(96)
+    for index, (start, size) in enumerate(steps):
+        begin = at(math.ceil((start - cycle0) / PERIOD) + delay)
+        if fr and index not in skip:
+            outw[0].append(start + 0.5e-6)
+            outw[1].append(begin + 2e-6)
+            for rises, falls in (boost, bias):
+                rises.append(begin)
+                falls.append(begin + pull * PERIOD)
+            ready[1].append(begin)
+            ready[0].append(begin + (pull + settle) * PERIOD)
+            back = begin + (pull + 1) * PERIOD + late
+            request |= (time > start + 0.5e-6) & (time < begin + (pull + settle + 2) * PERIOD)
+        else:
+            back = stop
+        error = np.where((time > start) & (time < back), size, error)
+
+    table = {
+        "time": time,
+        "v(en)": level(time, [10e-6], []),
+        "v(clk)": level(time, edges, edges + PERIOD / 2),
+        "v(boost)": level(time, *boost),
+        "v(bias)": level(time, *bias),
+        "v(ready)": level(time, *ready),
+        "v(outw)": level(time, *outw),
+        "v(clkreq)": VDD * request,
+    }
+    for k in range(1, 5):
+        table[f"v(br{k})"] = level(time, [at(0)], [at(64)])
+    table["v(vb)"] = np.full_like(time, VCM)
+    table["v(out)"] = VCM + error
+    return table
+
+
+def test_restore_schedule():
+    steps, stop, gap = restore_schedule(1)
+    low_steps, low_stop, low_gap = restore_schedule(0)
+
+    assert [size for _, size in steps] == [0.3, -0.3]
+    assert gap == pytest.approx(200e-6)
+    assert low_gap < gap
+    assert stop > steps[-1][0] + gap
+    assert [size for _, size in low_steps] == [0.3, -0.3]
+
+
+def test_step_source():
+    text = step_source([(100e-6, 0.3), (200e-6, -0.3)])
+
+    assert text.startswith(f"pwl(0 {VCM:g} 0.0001 {VCM:g}")
+    assert f"{100e-6 + STEP_RISE:.9g} 0.65" in text
+    assert text.endswith(f"{200e-6 + STEP_RISE:.9g} 0.35)")
+
+
+def test_deck_passes_fr_and_outw():
+    text = deck_text(0, 0.2, "card", "model.osdi", "seq.vvp", "data.txt", VDD, 27, fr=1,
+                     steps=[(140e-6, 0.3)], stop=300e-6)
+
+    assert "[outw fr ctrl2 ctrl1 ctrl0 en clk]" in text
+    assert "[d_clkreq d_ready" in text
+    assert "vfr frsrc 0 {vdd}" in text
+    assert "br4 fr outw vdd 0 hpfmod" in text
+
+
+def test_judge_restore_good():
+    failures, figures = judge_restore(restore_run(1), 1, VDD)
+
+    assert failures == []
+    assert set(figures) == {"plus", "minus"}
+    for found in figures.values():
+        assert found["boost_cycles"] == pytest.approx(32, abs=0.01)
+        assert found["ready_low_cycles"] == pytest.approx(64, abs=0.01)
+        assert 6 < found["start_us"] < 7.5
+        assert 38 < found["settle_us"] < 41
+
+
+def test_judge_restore_missing():
+    failures, figures = judge_restore(restore_run(1, skip=[1]), 1, VDD)
+
+    assert "plus" in figures and "minus" not in figures
+    assert any("-300 mV step: want one restore" in message for message in failures)
+
+
+def test_judge_restore_short_pull():
+    failures, _ = judge_restore(restore_run(1, pull=31), 1, VDD)
+
+    assert any("BOOST high for 31.000 cycles" in message for message in failures)
+
+
+def test_judge_restore_slow_return():
+    failures, figures = judge_restore(restore_run(1, late=120e-6), 1, VDD)
+
+    assert figures["plus"]["settle_us"] > 150
+    assert any("VA within 2 mV of VB only" in message for message in failures)
+
+
+def test_judge_quiet_with_fr_low():
+    failures, figures = judge_restore(restore_run(0), 0, VDD)
+
+    assert failures == [] and figures == {}
+
+
+def test_judge_flag_with_fr_low():
+    table = restore_run(0)
+    table["v(outw)"] = level(table["time"], [141e-6], [150e-6])
+
+    failures, _ = judge_restore(table, 0, VDD)
+
+    assert failures == ["FR low: OUTW rises"]
+
+
+def test_judge_restore_with_fr_low():
+    table = restore_run(0)
+    table["v(boost)"] = table["v(boost)"] + level(table["time"], [150e-6], [182e-6])
+
+    failures, _ = judge_restore(table, 0, VDD)
+
+    assert any("boost has 2 edges, a restore started with FR low" in message for message in failures)
 
 
 # Model card

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 from measure import MeasureError
-from measure import wrdata
+from measure import fit, wrdata
 from measure.fc import corner_frequency
 from measure.fit import k_from_law, thermal_voltage
 
@@ -36,9 +36,10 @@ vbr3 br3 0 0
 vbr4 br4 0 0
 vboost boost 0 {boost}
 vbias bias 0 {bias}
-vin insrc 0 dc 0.35 ac 1
+vfr fr 0 {fr}
+vin insrc 0 {source}
 rin insrc in 1k
-nhpf in out vb vcm en boost bias br1 br2 br3 br4 vdd 0 hpfmod
+nhpf in out vb vcm en boost bias br1 br2 br3 br4 fr outw vdd 0 hpfmod
 {ic}
 .control
 pre_osdi {osdi}
@@ -55,12 +56,13 @@ def osdi(tmp_path_factory):
     return bench.compile_model(tmp_path_factory.mktemp("osdi"))
 
 
-def run(folder, osdi, params, temp=27, en=1.2, br1=0, br2=0, boost=0, bias=0, ic="", analysis=""):
+def run(folder, osdi, params, temp=27, en=1.2, br1=0, br2=0, boost=0, bias=0, fr=0,
+        source="dc 0.35 ac 1", ic="", analysis=""):
     card = folder / "card.params"
     bench.write_model_card(params, card)
     deck = folder / "check.sp"
     deck.write_text(DECK.format(temp=temp, card=card, en=en, br1=br1, br2=br2, boost=boost, bias=bias,
-                                ic=ic, osdi=osdi, analysis=analysis))
+                                fr=fr, source=source, ic=ic, osdi=osdi, analysis=analysis))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     return done
@@ -133,6 +135,65 @@ def test_power_down_holds_va(tmp_path, osdi):
         analysis=f"tran 1m 100m\nwrdata {data} v(out) v(vb)")
     table = wrdata.read(data, ["time", "v(out)", "v(vb)"])
     assert table["v(out)"][-1] == pytest.approx(0.55, abs=1e-3)
+
+
+# Restore comparator
+
+TRIPS = {"trip_pos": 0.1, "trip_neg": -0.08, "hysteresis": 5e-3}
+
+
+def triangle(folder, osdi, fr):
+    # IN runs 200 mV either side of VCM in 4 ms, far faster than the 0.16 s of the lowest code
+    data = folder / "tran.txt"
+    run(folder, osdi, dict(PARAMS, **TRIPS), fr=fr,
+        source="pwl(0 0.35 1m 0.55 3m 0.15 4m 0.35)",
+        analysis=f"tran 1u 4m 0 1u\nlinearize\nwrdata {data} v(out) v(vb) v(outw)")
+    table = wrdata.read(data, ["time", "v(out)", "v(vb)", "v(outw)"])
+    return table["time"], table["v(out)"] - table["v(vb)"], table["v(outw)"]
+
+
+def test_restore_trips(tmp_path, osdi):
+    found = fit.window_trips(*triangle(tmp_path, osdi, fr=1.2), 0.6)
+
+    hysteresis = TRIPS["hysteresis"]
+    assert found["trip_pos"] == pytest.approx(TRIPS["trip_pos"], abs=0.5e-3)
+    assert found["release_pos"] == pytest.approx(TRIPS["trip_pos"] - hysteresis, abs=0.5e-3)
+    assert found["trip_neg"] == pytest.approx(TRIPS["trip_neg"], abs=0.5e-3)
+    assert found["release_neg"] == pytest.approx(TRIPS["trip_neg"] + hysteresis, abs=0.5e-3)
+
+
+def test_restore_flag_swings_rail_to_rail(tmp_path, osdi):
+    _, _, flag = triangle(tmp_path, osdi, fr=1.2)
+
+    assert flag.max() == pytest.approx(1.2, abs=1e-3)
+    assert flag[0] == pytest.approx(0, abs=1e-3)
+
+
+def test_restore_flag_off_with_fr_low(tmp_path, osdi):
+    _, swing, flag = triangle(tmp_path, osdi, fr=0)
+
+    assert swing.max() > 0.15
+    assert np.all(np.abs(flag) < 1e-3)
+
+
+def test_restore_leaves_the_filter_alone(tmp_path, osdi):
+    on = corner(tmp_path, osdi, dict(PARAMS, **TRIPS), fr=1.2)
+    off = corner(tmp_path, osdi, PARAMS)
+
+    assert on == pytest.approx(off, rel=1e-6)
+
+
+def test_card_with_part_of_the_trips_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not all of"):
+        bench.write_model_card(dict(PARAMS, trip_pos=0.1), tmp_path / "card.params")
+
+
+def test_card_notes_default_trips(tmp_path):
+    bench.write_model_card(PARAMS, tmp_path / "card.params")
+    bench.write_model_card(dict(PARAMS, **TRIPS), tmp_path / "trips.params")
+
+    assert "restore trips: hpf.va's defaults" in (tmp_path / "card.params").read_text()
+    assert "+ hysteresis=0.005" in (tmp_path / "trips.params").read_text()
 
 
 def test_card_lacking_a_parameter_fails(tmp_path):

@@ -13,7 +13,7 @@ BENCH = ROOT / "benches" / "pdown.sp"
 # bench nets for the top cell's ports, as the whole-circuit decks connect them
 PORTS = {"vdd": "vdd", "vss": "0", "in": "in", "out": "out", "vcm": "vcm", "iref": "iref",
          "en": "en", "clk": "clk", "ctrl0": "ctrl0", "ctrl1": "ctrl1", "ctrl2": "ctrl2",
-         "ready": "ready"}
+         "fr": "fr", "ready": "ready"}
 SUPPLIES = {"xlogic": "vdd_logic", "xcore": "vdd_core"}
 
 
@@ -25,12 +25,14 @@ def body(text, name):
 
 
 def elements(text):
-    lines = []
+    joined = []
     for line in text.splitlines():
         line = line.split(";")[0].strip().lower()
-        if line and line[0] in "xcrm" and not line.startswith("*"):
-            lines.append(line.split())
-    return lines
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    return [line.split() for line in joined if line[0] in "xcrm"]
 
 
 def top_as_flattened(top_text):

@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VDD, VSS);
-    inout IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VDD, VSS;
-    electrical IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VDD, VSS;
-    electrical drive;
+module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, FR, OUTW, VDD, VSS);
+    inout IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, FR, OUTW, VDD, VSS;
+    electrical IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, FR, OUTW, VDD, VSS;
+    electrical drive, window;
 
     // capacitors
     parameter real cin = 20e-12 from (0:inf);
@@ -42,8 +42,17 @@ module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VD
     parameter real i_leak = 0;
     parameter real g_floor = 1e-15 from (0:inf);
 
+    // restore comparator on VA - VB
+    parameter real trip_pos = 0.125 from (0:inf);
+    parameter real trip_neg = -0.115 from (-inf:0);
+    parameter real hysteresis = 3e-3 from [0:0.1);
+    parameter real trip_width = 0.1e-3 from (0:inf);
+    parameter real restore_tau = 0.5e-6 from (0:inf);
+    parameter real r_outw = 2e3 from (0:inf);
+
     real ut, half, en, boost, bias, i_code, k, vg, i_forward, i_reverse;
     real error, i_follower, i_sink, i_leakage;
+    real fr, swing, outside, flagged;
 
     // smooth logic level, 0 to 1 about half the supply
     analog function real level;
@@ -113,6 +122,20 @@ module hpf_model(IN, OUT, VB, VCM, EN, BOOST, BOOST_BIAS, BR1, BR2, BR3, BR4, VD
         else
             i_leakage = i_leak * (1 - limexp(-V(OUT, VSS) / ut));
         I(VSS, OUT) <+ i_leakage;
+
+        // restore comparator
+        // window is the flag from 0 to 1. A high flag moves both trips inward by the
+        // hysteresis, so the flag latches through its own level. It tips a little ahead of
+        // each trip, about 0.25 mV with the defaults, and below about 2 trip_width the
+        // hysteresis no longer latches at all.
+        fr = level(V(FR, VSS), half, v_logic);
+        swing = V(OUT, VB);
+        flagged = V(window, VSS);
+        outside = level(swing, trip_pos - hysteresis * flagged, trip_width)
+            + level(-swing, -trip_neg - hysteresis * flagged, trip_width);
+        I(window, VSS) <+ restore_tau * ddt(V(window, VSS));
+        I(window, VSS) <+ V(window, VSS) - en * fr * outside;
+        I(OUTW, VSS) <+ (V(OUTW, VSS) - V(window, VSS) * V(VDD, VSS)) / r_outw;
 
         // capacitors
         I(IN, OUT) <+ cin * ddt(V(IN, OUT));

@@ -77,7 +77,7 @@ Both first install the Python packages that the project imports (pytest, numpy, 
 |---|---|
 | `make seq-sim` | the sequencer's self-checking bench in Icarus |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/hpf.osdi |
-| `make records` | fits the model at tt and runs the long records (electrode step, THD and baseline shift at every code) into the Model records page and its plot |
+| `make records` | fits the model at tt and runs the long records (electrode step with FR low and high, false restore, THD and baseline shift at every code) into the Model records page and its plot |
 | `make mixed-sim MODEL_CARD=...` | the mixed-signal bench with a given model card |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, as the flow bench runs it |
 | `make datasheet SIGNOFF_RUN=... RUN_NAME=...` | the datasheet's plots and f_c budget from the spec folder of a sign-off run |
