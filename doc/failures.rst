@@ -640,3 +640,24 @@ Restore bench
   FR-low figure.
 - The first restore deck wrote OUTW and BOOST_BIAS into the windows file, which the
   windows measure refuses; they go to a file of their own for the datasheet's plot.
+
+Restore bench at ff_hot
+-----------------------
+The restore runs at ff_hot stop with 'timestep too small' on node iref, and their five
+rows stay open. Each attempt below is a plain ngspice run of the restore deck at ff_hot,
++300 mV step, on 2026-12-26:
+
+- With the comparator on at the operating point (as at tt), the operating point did not
+  converge and the transient fallback stopped at its first point.
+- With the operating point taken with FR low and the pairs' sources held at 0.75 V for
+  the first microsecond (as at tt and ss_cold), the run stopped 0.13 us in. The pairs'
+  sources sit at 0.54 V at ff_hot (restore_trip bench), and held there the run went
+  past the start but stopped 76 ns after the step, as the comparator flipped.
+- With the flipping comparator's OUTW cut from the logic the run went through; with it
+  connected it stopped at the same instant with 10 pF instead of 1 pF on IREF, with
+  abstol 1e-13, with two inverters between OUTW and the logic, with the comparator on VDD
+  instead of VDDL, and with the enable latch replaced by a buffer.
+
+So the stop comes where the flag first reaches the sequencer's gates at ff_hot, with the
+comparator and the logic both switching, and none of the solver and bench changes tried
+moves it. At tt and ss_cold the same deck meets every restore row.

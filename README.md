@@ -1,13 +1,15 @@
 # ranged-cutoff-highpass
 
-An AC-coupling high-pass filter for a duty-cycled ECG and EMG patch, at transistor level on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C). A 20 pF cap_cmim couples IN to the output VA. A stack of four weak-inversion NMOS pseudo-resistors, about 8 GOhm at the lowest code, ties VA to a far node VB, and a folded-cascode servo with a source follower holds VB at VCM (0.35 V). A switched nanoamp bias current sets the stack's conductance, so the corner moves in five steps of nominally 1, 3, 8, 24 and 64 Hz. At wake-up a boost switch of about 80 kOhm ties VA to VB and the follower gets 2 uA more bias, so the output baseline is back within 2 mV in tens of microseconds instead of seconds. A small sequencer, clocked at 1 MHz, runs the wake-up.
+An AC-coupling high-pass filter for a duty-cycled ECG and EMG patch, at transistor level on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C). A 20 pF cap_cmim couples IN to the output VA. A stack of four weak-inversion NMOS pseudo-resistors, about 8 GOhm at the lowest code, ties VA to a far node VB, and a folded-cascode servo with a source follower holds VB at VCM (0.35 V). A switched nanoamp bias current sets the stack's conductance, so the corner moves in five steps of nominally 1, 3, 8, 24 and 64 Hz. At wake-up a boost switch of about 80 kOhm ties VA to VB and the follower gets 2 uA more bias, so the output baseline is back within 2 mV in tens of microseconds instead of seconds. A small sequencer, clocked at 1 MHz, runs the wake-up. With FR high the IP also restores by itself after an electrode step: a window comparator flags VA - VB outside about +-120 mV, and the sequencer pulls VA back to VB through the same switch for 32 cycles, so the output is back within tens of microseconds instead of seconds.
 
 ```
  IN --||-- VA (OUT) --[Mr1 Mr2 Mr3 Mr4]-- VB --+----> VFB (-) OTA (+) <-- VCM
       Cin 20 pF  |                         |                  |
                  +------[boost switch]-----+---- follower <---+
+                 +--> hpf_restore (window on VA - VB) <--+
+                          | OUTW
  IREF 10 nA -> reference -> units 1,2,5,16,40 -> PMOS 1:1 mirror -> replica x76 -> follower -> gate line
- EN, CLK, CTRL[2:0] -> hpf_logic (header, clock gate, hpf_seq) -> BOOST, BOOST_BIAS, BR[4:1], READY
+ EN, CLK, CTRL[2:0], FR, OUTW -> hpf_logic (header, clock gate and enable latch, hpf_seq) -> BOOST, BOOST_BIAS, BR[4:1], READY
 ```
 
 ## Results
