@@ -606,12 +606,18 @@ code when K was fitted there, so that part is not the law's. At ff_hot the law m
 block runs' K by up to 0.9 % (at code 1), and the f_c errors follow it.
 
 Long records run on the model and stay outside CI. At the lowest code at tt, a 300 mV
-electrode step is back within 2 mV of the baseline after 2.47 s when positive and 0.46 s
-when negative, because the stack conducts far more with VA below VB (Model records page).
+electrode step with FR low is back within 2 mV of the baseline after 2.40 s when positive
+and 0.45 s when negative, because the stack conducts far more with VA below VB. With FR
+high one restore brings it back after 44 us at either sign (the records' step takes 10 us
+to rise). With FR high a 100 mVpp sine at ten times f_c for 0.5 s starts no restore at the
+lowest or the highest code, and VA - VB stays between -44.6 and +68.7 mV against trips of
++122.9 and -113.9 mV. These figures come from the Model records page (``make records`` on
+commit 58754fb).
 
 .. figure:: electrode_step.png
 
-   Baseline after a 300 mV electrode step at the lowest code, tt, model.
+   Baseline after a 300 mV electrode step at the lowest code with FR low and high, and
+   VA - VB in the false-restore runs, tt, model (``make records`` on commit 58754fb).
 
 The model draws only the code current and the follower's current from VDD, so it does not
 give the IP's supply current. It has no mismatch and no noise, and its servo is a

@@ -71,7 +71,7 @@ The tests, as CI runs them (pytest on the measurement code, then `signoff run` o
 
     make test
 
-Both first install the Python packages that the project imports (pytest, numpy, klayout) with pip, as `make python-packages` does alone; the tools below must already be on the machine.
+Both first install the Python packages that the project imports (pytest, numpy, klayout) with pip, as `make python-packages` does alone; `make records` and `make datasheet` add matplotlib. The tools below must already be on the machine.
 
 `make` alone builds the sequencer's gate netlist (Yosys with the kit's cells, written as SPICE by Yosys's write_spice through flow/spice_seq.ys) and the core's layout (KLayout scripts in layout/, which place the kit's PCells and wire them with straight segments) into build/. Other targets:
 
@@ -96,11 +96,11 @@ The project needs ngspice with the kit's OSDI models and its d_cosim code model 
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: hpf_splitter, hpf_pseudores, hpf_ota, hpf_follower, hpf_boost, hpf_core, hpf_logic, hpf |
+| cells/ | one hand-written SPICE subcircuit a block: hpf_splitter, hpf_pseudores, hpf_ota, hpf_follower, hpf_boost, hpf_restore, hpf_core, hpf_logic, hpf |
 | veriloga/ | the behavioural model of the whole IP |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus bench and the wrapper that the mixed-signal bench runs through d_cosim |
 | flow/ | Yosys scripts for the sequencer's netlist and SPICE, and the OpenROAD flow script with its configuration and constraints |
-| benches/ | ngspice decks (whole circuit, core, sequencer and power-up) and the command benches (ac, pdown_blocks, model, mixed) |
+| benches/ | ngspice decks (whole circuit, restore, core, restore comparator, sequencer and power-up) and the command benches (ac, pdown_blocks, model, mixed) |
 | measure/ | f_c, settling, sequencer windows, fit and flow-report code, tested in tests/ |
 | scripts/ | model records, datasheet plots, f_c budget, mismatch and range crossings |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
