@@ -255,10 +255,78 @@ READY; after FR rises in Run a step within that time is not flagged.
 
    Restore after a +300 mV and a -300 mV electrode step at the lowest code. Top: OUTW,
    BOOST, BOOST_BIAS and READY in the +300 mV run at tt. Middle: VA and VB at tt.
-   Bottom: VA - VB at every corner with the 2 mV band. Transistors with the extracted
-   core, from the restore bench's data of {restore_run}.
+   Bottom: VA - VB at tt and ss_cold with the 2 mV band (the ff_hot runs stop in the
+   solver). The first two microseconds are the bench's start, where FR rises and the
+   comparator's sources are let go. Transistors with the extracted core, from the
+   restore bench's data of the CI run of 2026-12-26 on commit 04e60f3.
 
-{restore_tables}
+The comparator's trip points come from the restore_trip bench (the comparator alone, VB
+at VCM, VNB from a bias finger): the nominal run, and mean +- 3 sigma of 30 mismatch
+samples. The margin is the lowest positive trip less what a 100 mVpp sine at ten times
+f_c puts across the stack (49 mV), less the thd bench's baseline shift and less the 2 mV
+that VA may sit off VB at rest. Figures from the CI run of 2026-12-26 on commit 04e60f3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Positive trip, nominal / -3 sigma / +3 sigma
+     - Negative trip, nominal / -3 sigma / +3 sigma
+     - Hysteresis, positive / negative
+     - Flag delay, +-300 mV step
+     - Current on / off
+     - False-restore margin
+   * - tt
+     - +122.8 / +113.9 / +130.7 mV
+     - -113.8 / -123.1 / -105.5 mV
+     - 4.5 / 5.5 mV
+     - 41 / 43 ns
+     - 9.0 nA / 0.8 pA
+     - 43.5 mV
+   * - ss_cold
+     - +111.3 / +102.7 / +119.3 mV
+     - -103.3 / -112.6 / -95.1 mV
+     - 3.5 / 5.0 mV
+     - 35 / 38 ns
+     - 7.9 nA / 0.07 pA
+     - 31.3 mV
+   * - ff_hot
+     - +145.8 / +136.8 / +154.6 mV
+     - -135.3 / -145.3 / -126.9 mV
+     - 4.5 / 6.0 mV
+     - 57 / 58 ns
+     - 12.4 nA / 25 pA
+     - 67.7 mV
+
+The gate current that the comparator draws from VA is below 1e-5 pA in every state (the
+kit's thick-oxide model has none; the figure is numerical residue).
+
+A restore at the lowest code, from the restore bench, with the step on IN at 2.2 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step to BOOST
+     - BOOST / READY low
+     - VA within 2 mV of VB for good, +300 / -300 mV
+   * - tt
+     - 5.30 cycles
+     - 32 / 64 cycles
+     - 42.2 / 42.2 us
+   * - ss_cold
+     - 5.30 cycles
+     - 32 / 64 cycles
+     - 42.4 / 42.4 us
+   * - ff_hot
+     - no figure
+     - no figure
+     - no figure
+
+At ff_hot the restore runs stop in the solver and give no figure; the rows stay open (see
+the Design failures page, "Restore bench at ff_hot"). The mixed-signal bench, with the
+model's comparator, restores at every corner in 39.5 us from the step, and the model's
+records give 44 us with a step that takes 10 us to rise.
 
 Results
 -------
@@ -269,10 +337,11 @@ The extracted and model figures come from the CI run of 2026-12-25 on commit b15
 which every bench simulates the core's extracted netlist (C-only) with the boost switch
 and the sequencer as schematics, and the model and mixed benches fit the model's card at
 each corner from the same netlists. The CI run on commit edc2745 gave the same figures. A dash marks a figure that the model does not make.
-Since then the splitter's units grew to four times their area and the sequencer got its
-supply detector. The README's results table gives every row from the CI run on commit
-c3f53cd, which includes both, and the new rows (wake-up from VSS, the sequencer's windows
-and the power-up). Corners are
+Since then the splitter's units grew to four times their area, the sequencer got its
+supply detector, and the fast restore came in with its comparator, latch and larger
+sequencer. The README's results table gives every row from the CI run of 2026-12-26 on
+commit 04e60f3, which includes all of these, and the new rows (wake-up from VSS, the
+sequencer's windows, the power-up and the fast restore). Corners are
 tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
 passives bcs).
 

@@ -661,3 +661,15 @@ rows stay open. Each attempt below is a plain ngspice run of the restore deck at
 So the stop comes where the flag first reaches the sequencer's gates at ff_hot, with the
 comparator and the logic both switching, and none of the solver and bench changes tried
 moves it. At tt and ss_cold the same deck meets every restore row.
+
+CI on two cores with the fast restore
+-------------------------------------
+The fast restore brings six restore runs and makes every run with the sequencer slower:
+a wake-up run took 821 to 966 s in the CI run on commit 04e60f3 against 475 to 523 s
+before, because the sequencer grew from 9 to 12 flops with the enable latch and the
+comparator beside it, and the restore runs at tt and ss_cold took 849 to 871 s each at
+trtol 1. By its run folders' times the hpf spec check now takes about 5.4 CPU-hours, so
+.ci/run would take about three hours on two cores, over the 120 minutes that a two-core
+machine allows and over the project's aim of 60. It was not run on two cores for this
+change. The levers left are the ones in "Whole-circuit run time with the core extracted"
+and a restore deck that runs at trtol 3, which every attempt here stopped.

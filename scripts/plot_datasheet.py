@@ -57,6 +57,35 @@ def sequence(time_us):
     return boost, bias, ready
 
 
+def voltage_panel(axis, runs):
+    """VA and VB against time, one colour a run; runs are (table, label, colour)."""
+    for table, label, color in runs:
+        axis.plot(1e6 * table["time"], table["v(out)"], color=color, lw=1, label=f"VA, {label}")
+        axis.plot(1e6 * table["time"], table["v(xdut.vb)"], color=color, lw=0.8, ls="--",
+                  label=f"VB, {label}")
+    axis.set_ylabel("voltage (V), tt")
+    axis.legend(fontsize=6, loc="upper right", ncol=2)
+    axis.grid(True, alpha=0.3)
+
+
+def difference_panel(axis, runs, xlabel, end_us):
+    """VA - VB in mV with the 2 mV band; runs are (table, label, colour, style)."""
+    for table, label, color, style in runs:
+        difference = 1000 * (table["v(out)"] - table["v(xdut.vb)"])
+        axis.plot(1e6 * table["time"], difference, color=color, ls=style, lw=0.8, label=label)
+    axis.axhspan(-2, 2, color="green", alpha=0.1)
+    axis.set_ylim(-6, 6)
+    axis.set_ylabel("VA - VB (mV)")
+    axis.set_xlabel(xlabel)
+    axis.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.3), ncol=3)
+    axis.grid(True, alpha=0.3)
+    axis.set_xlim(0, end_us)
+
+
+def record(path):
+    return wrdata.read(path, ["time", "v(out)", "v(xdut.vb)"])
+
+
 def wakeup(folder, output):
     figure, axes = plt.subplots(3, 1, figsize=(6.5, 6.9), dpi=100, sharex=True,
                                 gridspec_kw={"height_ratios": [1.1, 1.4, 1.4]})
@@ -78,33 +107,15 @@ def wakeup(folder, output):
     axes[0].set_yticks([])
     axes[0].set_ylim(-6.4, 1.8)
 
-    # VA and VB, both offsets at tt
-    for offset, color in zip(OFFSETS, ["tab:red", "tab:blue"]):
-        table = wrdata.read(folder / f"tt_va_offset_{offset}" / "wakeup.txt",
-                            ["time", "v(out)", "v(xdut.vb)"])
-        axes[1].plot(1e6 * table["time"], table["v(out)"], color=color, lw=1,
-                     label=f"VA, set {float(offset):+.1f} V")
-        axes[1].plot(1e6 * table["time"], table["v(xdut.vb)"], color=color, lw=0.8, ls="--",
-                     label=f"VB, set {float(offset):+.1f} V")
-    axes[1].set_ylabel("voltage (V), tt")
-    axes[1].legend(fontsize=6, loc="upper right", ncol=2)
-    axes[1].grid(True, alpha=0.3)
-
-    # VA - VB near the end, every corner and offset
-    for corner, color in zip(CORNERS, ["black", "tab:blue", "tab:red"]):
-        for offset, style in zip(OFFSETS, ["-", "--"]):
-            table = wrdata.read(folder / f"{corner}_va_offset_{offset}" / "wakeup.txt",
-                                ["time", "v(out)", "v(xdut.vb)"])
-            difference = 1000 * (table["v(out)"] - table["v(xdut.vb)"])
-            axes[2].plot(1e6 * table["time"], difference, color=color, ls=style, lw=0.8,
-                         label=f"{corner}, {float(offset):+.1f} V")
-    axes[2].axhspan(-2, 2, color="green", alpha=0.1)
-    axes[2].set_ylim(-6, 6)
-    axes[2].set_ylabel("VA - VB (mV)")
-    axes[2].set_xlabel(f"time (us), EN rises at {EN_US:g} us")
-    axes[2].legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.3), ncol=3)
-    axes[2].grid(True, alpha=0.3)
-    axes[2].set_xlim(0, WAKEUP_END_US)
+    # VA and VB, both offsets at tt; VA - VB, every corner and offset
+    voltage_panel(axes[1], [(record(folder / f"tt_va_offset_{offset}" / "wakeup.txt"),
+                             f"set {float(offset):+.1f} V", color)
+                            for offset, color in zip(OFFSETS, ["tab:red", "tab:blue"])])
+    difference_panel(axes[2], [(record(folder / f"{corner}_va_offset_{offset}" / "wakeup.txt"),
+                                f"{corner}, {float(offset):+.1f} V", color, style)
+                               for corner, color in zip(CORNERS, ["black", "tab:blue", "tab:red"])
+                               for offset, style in zip(OFFSETS, ["-", "--"])],
+                     f"time (us), EN rises at {EN_US:g} us", WAKEUP_END_US)
 
     figure.tight_layout()
     figure.savefig(output)
@@ -128,33 +139,19 @@ def restore(folder, output):
     axes[0].set_yticks([])
     axes[0].set_ylim(-5, 1.8)
 
-    # VA and VB, both steps at tt
-    for step, color in zip(STEPS, ["tab:red", "tab:blue"]):
-        table = wrdata.read(folder / f"tt_step_{step}" / "restore.txt",
-                            ["time", "v(out)", "v(xdut.vb)"])
-        axes[1].plot(1e6 * table["time"], table["v(out)"], color=color, lw=1,
-                     label=f"VA, {1000 * float(step):+.0f} mV step")
-        axes[1].plot(1e6 * table["time"], table["v(xdut.vb)"], color=color, lw=0.8, ls="--",
-                     label=f"VB, {1000 * float(step):+.0f} mV step")
-    axes[1].set_ylabel("voltage (V), tt")
-    axes[1].legend(fontsize=6, loc="upper right", ncol=2)
-    axes[1].grid(True, alpha=0.3)
-
-    # VA - VB, every corner and step
+    # VA and VB, both steps at tt; VA - VB, every corner and step whose run went to its end
+    voltage_panel(axes[1], [(record(folder / f"tt_step_{step}" / "restore.txt"),
+                             f"{1000 * float(step):+.0f} mV step", color)
+                            for step, color in zip(STEPS, ["tab:red", "tab:blue"])])
+    runs = []
     for corner, color in zip(CORNERS, ["black", "tab:blue", "tab:red"]):
         for step, style in zip(STEPS, ["-", "--"]):
-            table = wrdata.read(folder / f"{corner}_step_{step}" / "restore.txt",
-                                ["time", "v(out)", "v(xdut.vb)"])
-            difference = 1000 * (table["v(out)"] - table["v(xdut.vb)"])
-            axes[2].plot(1e6 * table["time"], difference, color=color, ls=style, lw=0.8,
-                         label=f"{corner}, {1000 * float(step):+.0f} mV")
-    axes[2].axhspan(-2, 2, color="green", alpha=0.1)
-    axes[2].set_ylim(-6, 6)
-    axes[2].set_ylabel("VA - VB (mV)")
-    axes[2].set_xlabel(f"time (us), electrode step at {STEP_US:g} us")
-    axes[2].legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.3), ncol=3)
-    axes[2].grid(True, alpha=0.3)
-    axes[2].set_xlim(0, RESTORE_END_US)
+            table = record(folder / f"{corner}_step_{step}" / "restore.txt")
+            if 1e6 * table["time"][-1] < RESTORE_END_US - 1:
+                print(f"restore plot: the {corner} run at {step} V stopped early, left out")
+                continue
+            runs.append((table, f"{corner}, {1000 * float(step):+.0f} mV", color, style))
+    difference_panel(axes[2], runs, f"time (us), electrode step at {STEP_US:g} us", RESTORE_END_US)
 
     figure.tight_layout()
     figure.savefig(output)
