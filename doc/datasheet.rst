@@ -222,7 +222,7 @@ it stops the clock.
    Wake-up at the lowest code with VA set 0.2 V above and below VCM before EN. Top: the
    sequencer's outputs, drawn from its cycle counts. Middle: VA and VB at tt. Bottom:
    VA - VB at every corner, with the 2 mV band. Transistors with the extracted core, from
-   the wakeup bench's data of the CI run of 2026-12-25 on commit b153b29.
+   the wakeup bench's data of the CI run of 2026-12-26 on commit 8c61518.
 
 Fast restore
 ------------
@@ -258,13 +258,13 @@ READY; after FR rises in Run a step within that time is not flagged.
    Bottom: VA - VB at tt and ss_cold with the 2 mV band (the ff_hot runs stop in the
    solver). The first two microseconds are the bench's start, where FR rises and the
    comparator's sources are let go. Transistors with the extracted core, from the
-   restore bench's data of the CI run of 2026-12-26 on commit 04e60f3.
+   restore bench's data of the CI run of 2026-12-26 on commit 8c61518.
 
 The comparator's trip points come from the restore_trip bench (the comparator alone, VB
 at VCM, VNB from a bias finger): the nominal run, and mean +- 3 sigma of 30 mismatch
 samples. The margin is the lowest positive trip less what a 100 mVpp sine at ten times
 f_c puts across the stack (49 mV), less the thd bench's baseline shift and less the 2 mV
-that VA may sit off VB at rest. Figures from the CI run of 2026-12-26 on commit 04e60f3.
+that VA may sit off VB at rest. Figures from the CI run of 2026-12-26 on commit 8c61518.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +340,7 @@ each corner from the same netlists. The CI run on commit edc2745 gave the same f
 Since then the splitter's units grew to four times their area, the sequencer got its
 supply detector, and the fast restore came in with its comparator, latch and larger
 sequencer. The README's results table gives every row from the CI run of 2026-12-26 on
-commit 04e60f3, which includes all of these, and the new rows (wake-up from VSS, the
+commit 8c61518, which includes all of these, and the new rows (wake-up from VSS, the
 sequencer's windows, the power-up and the fast restore). Corners are
 tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
 passives bcs).
@@ -485,7 +485,7 @@ why none was kept.
 .. figure:: ac_corners.png
 
    Response of every code at tt, ss_cold and ff_hot into 200 fF, extracted core, from the
-   ac bench's data of the CI run of 2026-12-25 on commit b153b29.
+   ac bench's data of the CI run of 2026-12-26 on commit 8c61518.
 
 Corner frequency error budget
 -----------------------------

@@ -664,12 +664,50 @@ moves it. At tt and ss_cold the same deck meets every restore row.
 
 CI on two cores with the fast restore
 -------------------------------------
-The fast restore brings six restore runs and makes every run with the sequencer slower:
-a wake-up run took 821 to 966 s in the CI run on commit 04e60f3 against 475 to 523 s
-before, because the sequencer grew from 9 to 12 flops with the enable latch and the
-comparator beside it, and the restore runs at tt and ss_cold took 849 to 871 s each at
-trtol 1. By its run folders' times the hpf spec check now takes about 5.4 CPU-hours, so
-.ci/run would take about three hours on two cores, over the 120 minutes that a two-core
-machine allows and over the project's aim of 60. It was not run on two cores for this
-change. The levers left are the ones in "Whole-circuit run time with the core extracted"
-and a restore deck that runs at trtol 3, which every attempt here stopped.
+From a clean clone of commit 8c61518 with an empty HOME, pinned with ``taskset -c 0,1``,
+``.ci/run`` took 8807 s on 2026-12-26 (8801 s for ``make test``, 16,975 CPU-seconds), over
+the 120 minutes that a two-core machine allows and over the project's aim of 60. It ended
+with exit status 0, and the figures compared with the eight-core CI run on commit 58754fb
+(wake-up, restore, trips, offset, supply, power-down) came out the same. The hpf
+configuration's rows took 7646 s and its faults 1068 s. By their run folders' times the
+nine wake-up runs took 643 to 700 s each, the supply run 802 s, the four restore runs that
+finish 699 to 740 s, the power-up bench 512 to 524 s and the sequencer's transistor bench
+314 to 326 s a corner: about 12,200 of the rows' 15,300 CPU-seconds. Before the fast
+restore (commit 324bc90) the whole run took 4697 s there, with wake-up runs of 464 to 542 s.
+
+Profiles of the tt, +0.2 V wake-up deck as ``signoff sim`` writes it, run by hand with
+ngspice on one thread, four runs side by side on eight cores (2026-12-26):
+
+- Before the fast restore (commit af3111c): 507 s, 23,170 time points, 82,161 Newton
+  iterations, 442 s loading the devices. With it (commit 04e60f3): 638 s, 23,933 time
+  points, 84,894 iterations, 555 s loading. So the time points hardly moved; each
+  iteration costs a quarter more, with the sequencer's 12 flops and 65 cells against 9
+  and 41.
+- The same deck with the restore comparator taken out: 634 s. Its 40 devices are not the
+  cost.
+- The sequencer's transistor bench alone at tt (about 745 devices) took 316 s, 93,766
+  iterations and 283 s loading: 3.0 ms an iteration, against 6.5 ms for the whole
+  circuit's 1,460 devices. Every device costs about the same, the core and the logic
+  about half each, and the iterations come from the clock edges: about 160 time points a
+  microsecond while the sequencer counts, most of them within 2 ns of each edge, against
+  about 70 once READY has closed the clock gate. 22 % of the time points are rejected for their
+  truncation error.
+- KLU instead of the default solver: 606 s for the wake-up deck (factoring 26 s against
+  50 s) and 290 s for the sequencer's bench; both ss_cold wake-up runs went through. A
+  5 to 8 % gain, not taken for this change.
+- itl4=40: the same iterations and time points to the count, so the rejections come from
+  the truncation error and not from Newton.
+- reltol 1e-3 instead of the project's 1e-4 (with KLU) from the start: the sequencer's
+  bench stopped 5.06 us in, just after EN, with 'timestep too small, trouble with node
+  clk', with or without 20 fF on CLK. Switching to reltol 1e-3 1 us after EN, it stopped
+  at the rising clock edge at 8.5 us (trtol 3) or 9.5 us (trtol 1) on the same node, and
+  at 7.5 or 8.5 us with a 1 Ohm clock source, abstol 1e-12, itl4=100, vntol 1e-4 or trap.
+  Driving CLK from the ideal source moved the stop to the next resistor-driven input,
+  OUTW, at 7.0 us. Both wake-up runs at reltol 1e-3 from the start (tt and ss_cold,
+  +0.2 V) stopped within 2 us of EN.
+
+So the cost lies in the sequencer's clock edges at reltol 1e-4, times the whole circuit's
+device count, and no solver setting tried both keeps the runs going and saves more than
+a few per cent. The levers left are a sequencer with fewer cells and the stop at the
+clock edges at looser tolerances, which would bring every whole-circuit run down by an
+order of magnitude if it could be cured.

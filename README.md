@@ -14,36 +14,47 @@ An AC-coupling high-pass filter for a duty-cycled ECG and EMG patch, at transist
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on commit c3f53cd (`.ci/run` in a clean clone with an empty HOME, on 8 cores). Every bench of signoff/hpf.toml simulates the drawn core's extracted netlist (C-only) with the boost switch, the sequencer's supply detector and gates, and the sequencer's Yosys netlist at transistor level, and both configurations ended SIGNOFF PASS. Rows marked model compare the Verilog-A model with the transistors or drive it from the sequencer's RTL. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
+The figures come from the CI run of 2026-12-26 on commit 8c61518 (`.ci/run` in a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`; exit status 0). Every bench of signoff/hpf.toml simulates the drawn core's extracted netlist (C-only) with the boost switch, the restore comparator, the sequencer's supply detector, gates and enable latch, and the sequencer's Yosys netlist at transistor level. The hpf configuration ended SIGNOFF OPEN: every failed item is on the pending list (the five restore rows, whose ff_hot runs stop in the solver), and hpf_core ended SIGNOFF PASS. Rows marked model compare the Verilog-A model with the transistors or drive it from the sequencer's RTL. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | f_c ratio, highest to lowest code | at least 50 | 59.3 | 58.4 | 54.7 | met |
 | middle-code f_c over typical | 0.5 to 2 | 1.00 | 0.95 | 1.12 | met |
-| passband at 10 f_c, worst code, 200 fF | at least -1 dB | -0.17 | -0.16 | -0.19 | met |
-| f_c error against 1, 3, 8, 24, 64 Hz (tt only) | at most 20 % | 14.3 | | | met |
+| passband at 10 f_c, worst code, 200 fF | at least -1 dB | -0.19 | -0.17 | -0.20 | met |
+| f_c error against 1, 3, 8, 24, 64 Hz (tt only) | at most 20 % | 14.5 | | | met |
 | smallest step between codes | at least 1.5 | 2.58 | 2.54 | 2.57 | met |
-| wake-up, lowest code, VA 200 mV off, worse offset | at most 100 us | 70.55 | 70.66 | 69.38 | met |
-| wake-up from VA at VSS (project row) | at most 100 us | 70.55 | 70.64 | 69.38 | met |
+| wake-up, lowest code, VA 200 mV off, worse offset | at most 100 us | 70.53 | 70.64 | 69.40 | met |
+| wake-up from VA at VSS (project row) | at most 100 us | 70.52 | 70.62 | 69.40 | met |
 | BOOST and READY in every wake-up run, cycles (project rows) | 64 and 96, each within 1 | 64, 96 | 64, 96 | 64, 96 | met |
-| offset, mean plus 3 sigma, 30 samples, middle code | at most 15 mV | 4.85 | 4.42 | 6.44 | met |
-| supply at the highest code after READY (tt only) | at most 0.6 uA | 0.538 | | | met |
-| power-down, CLK running | at most 20 nA | 0.63 | 0.10 | 10.69 | met |
+| offset, mean plus 3 sigma, 30 samples, middle code, comparator on | at most 15 mV | 4.85 | 4.42 | 6.44 | met |
+| offset as above, comparator off (project row) | at most 15 mV | 4.85 | 4.42 | 6.44 | met |
+| supply at the highest code after READY, FR low (tt only) | at most 0.6 uA | 0.542 | | | met |
+| supply as above, FR high (tt only, project row) | at most 0.6 uA | 0.568 | | | met |
+| power-down, CLK running, FR high | at most 20 nA | 0.64 | 0.03 | 10.68 | met |
+| power-down as above, FR low (project row) | at most 20 nA | 0.64 | 0.21 | 10.71 | met |
 | servo phase margin, worst of run, BOOST alone, boost | at least 45 deg | 58.8 | 64.5 | 61.2 | met |
 | start-up, I(VDD) within 5 % | at most 30 us | 13.5 | 25.6 | 23.8 | met |
-| VA at rest against VB, lowest code (project row) | at most 2 mV | 0.023 | 0.019 | 1.45 | met |
+| VA at rest against VB, lowest code, comparator on and off (project rows) | at most 2 mV | 0.022, 0.021 | 0.024, 0.022 | 1.45, 1.45 | met |
 | gate-loop phase margin, worst state (project rows) | at least 45 deg | 54.5 | 59.1 | 57.6 | met |
-| gate-level sequencer from EN: BOOST, READY, BOOST_BIAS start and end, cycles (project rows) | 64, 96, 32, 64, each within 1 | 64, 96, 32, 64 | 64, 96, 32, 64 | 64, 96, 32, 64 | met |
+| gate-level sequencer from EN, FR high: BOOST, READY, BOOST_BIAS start and end, cycles (project rows) | 64, 96, 32, 64, each within 1 | 64, 96, 32, 64 | 64, 96, 32, 64 | 64, 96, 32, 64 | met |
+| gate-level sequencer: clock in Run with FR high and no flag (project row) | at most 0.1 V | 0.00006 | 0.00006 | 0.00007 | met |
 | power-up, 100 us ramp with EN tied high, worst flip-flop state: BOOST, READY, cycles (project rows) | 64 and 96, each within 1 | 64, 96 | 64, 96 | 64, 96 | met |
+| restore after a 300 mV step, lowest code, FR high: VA within 2 mV of VB, +300 / -300 mV (project row) | at most 150 us | 42.2, 42.2 | 42.4, 42.4 | no figure | pending |
+| restore: step to BOOST, BOOST, READY low, cycles; clock after the restore (project rows) | 5 to 7; 32, 64 within 1; at most 0.1 V | 5.30; 32, 64; 0.00003 V | 5.30; 32, 64; 0.00004 V | no figure | pending |
+| restore comparator trips, mean -+ 3 sigma, 30 samples (project rows) | +80 to +180 and -180 to -60 mV | +113.9 to +130.7, -123.1 to -105.5 | +102.7 to +119.3, -112.6 to -95.1 | +136.8 to +154.6, -145.3 to -126.9 | met |
+| restore comparator: gate current into VA, worst state; current when on (project rows) | at most 0.05 pA; at most 20 nA | 0.000003; 9.0 | 0.000003; 7.9 | 0.000003; 12.4 | met |
+| false-restore need: 49 mV + baseline shift + 2 mV, against the trip window's lower end (project row) | at most 80 mV | 70.4 | 71.4 | 69.1 | met |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
-| model f_c against transistors, middle code (model) | at most 10 % | 0.07 | 0.07 | 0.18 | met |
-| model f_c against transistors, worst code, and fc_ratio (model, project rows) | at most 5 % | 0.14, 0.10 | 0.18, 0.12 | 1.06, 0.68 | met |
-| mixed-signal bench failures, sequencer RTL driving the model (model, project row) | 0 | 0 | 0 | 0 | met |
-| sequencer flow: violations, worst setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 599.0, 0.128 | | | met |
+| model f_c against transistors, middle code (model) | at most 10 % | 0.16 | 0.12 | 0.43 | met |
+| model f_c against transistors, worst code, and fc_ratio (model, project rows) | at most 5 % | 0.19, 0.12 | 0.15, 0.13 | 1.30, 0.67 | met |
+| mixed-signal bench failures, sequencer RTL driving the model, wake-up and restores (model, project row) | 0 | 0 | 0 | 0 | met |
+| sequencer flow: violations, worst setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 598.4, 0.122 | | | met |
 | THD, 100 mVpp at 10 f_c (stretch) | at most -40 dB | -36.5 | -36.2 | -36.9 | missed, pending |
 | output noise 1 Hz to 10 kHz, from .noise (stretch) | at most 60 uVrms | 20.0 | 18.3 | 25.0 | met |
 
-In the same run the drawn core alone (`signoff run signoff/hpf_core.toml`) is clean in the kit's KLayout DRC deck, LVS matches (93 devices and 13 ports), the extraction is C-only (1933 fF of wiring), our own LU.b and wide-line spacing check finds 0 violations, and the core alone starts up in 12.0 us at tt, 20.2 us at ss_cold and 23.4 us at ff_hot, against 30 us. It is 82.2 x 122.3 um, 10056 um2, over the core's 0.006 mm2 aim (pending). All five planted faults were caught: the select lines of the 2-unit and 5-unit branches swapped in netlist and drawing (f_c error 81.2 %), the replica's fingers halved in its netlist (model row, 97.4 %), READY one cycle early in the RTL (sequencer bench, 21 failures), BOOST and BOOST_BIAS swapped in the gate netlist's SPICE wrapper (gate-level BOOST 32 cycles), and a substrate-tie column dropped from the drawing (our rule check, 101 violations).
+With the trips above, the lowest positive trip (mean - 3 sigma) stands 43.5, 31.3 and 67.7 mV above the false-restore need at tt, ss_cold and ff_hot. On the model, a 100 mVpp sine at ten times f_c for 0.5 s at the lowest and highest code started no restore (Model records page).
+
+In the same run the drawn core alone (`signoff run signoff/hpf_core.toml`) is clean in the kit's KLayout DRC deck, LVS matches (93 devices and 13 ports), the extraction is C-only (1933 fF of wiring), our own LU.b and wide-line spacing check finds 0 violations, and the core alone starts up in 12.0 us at tt, 20.2 us at ss_cold and 23.4 us at ff_hot, against 30 us. It is 82.2 x 122.3 um, 10056 um2, over the core's 0.006 mm2 aim (pending). All six planted faults were caught: the select lines of the 2-unit and 5-unit branches swapped in netlist and drawing (f_c error), the replica's fingers halved in its netlist (model row), READY one cycle early in the RTL (sequencer bench), BOOST and BOOST_BIAS swapped in the gate netlist's SPICE wrapper (gate-level BOOST 32 cycles), a substrate-tie column dropped from the drawing (our rule check), and the restore comparator's low side wired to VA (trip_neg, no trip).
 
 ![Drawn core: splitter (left, unit array), OTA and follower (right), pseudo-resistor and replica (bottom)](doc/hpf_core_layout.png)
 
@@ -53,9 +64,9 @@ Under mismatch, 100 samples of the ac bench at each corner (`make mismatch`, 202
 
 ### Run time
 
-In the CI run on commit c3f53cd, `make test` took 1497 s on 8 cores (25 minutes for `.ci/run` in all, 142 CPU-minutes). Each whole-circuit transient took, by the times of its run folder's files, 475 to 523 s with the other benches beside it (nine wake-up runs, and 486 s for the supply run). The sequencer's transistor bench took 180 to 189 s a corner and the power-up bench 255 to 262 s. Each whole-circuit run thus takes about half its time before this change (1036 to 1186 s in the CI run on commit edc2745) but still over the project's aim of 5 minutes a run, which stays pending.
+In that run `.ci/run` took 8807 s (2 h 27 min) on two cores, 8801 s of it in `make test`, and 16,975 CPU-seconds by `/usr/bin/time`: 7646 s for the hpf configuration's rows, 1068 s for its planted faults and about two minutes for hpf_core. By the times of their run folders' files, two runs side by side, each wake-up run took 643 to 700 s, the supply run 802 s, the restore runs at tt and ss_cold 699 to 740 s each (the two at ff_hot stop within 22 s), the power-up bench 512 to 524 s and the sequencer's transistor bench 314 to 326 s a corner. Before the fast restore `.ci/run` took 4697 s there, with wake-up runs of 464 to 542 s (commit 324bc90, 2026-12-25).
 
-On two cores, `.ci/run` from a clean clone of commit 324bc90 (the same circuits, benches and configurations as c3f53cd; later commits change only the docs), pinned with `taskset -c 0,1` and an empty HOME, took 4697 s, 78 minutes, on 2026-12-25. The hpf configuration's spec check took 3974 s and its faults 641 s, and each whole-circuit run took 464 to 542 s, two at a time. Every figure was the same as in the 8-core run. That is within the 120 minutes a 2-core machine allows, and each run within the 30 minutes that sign-off allows a run, but over the project's aim of 60 minutes, which stays pending (ci_two_cores): the ten whole-circuit runs alone are 84 CPU-minutes.
+So CI on a two-core machine now runs 27 minutes over the 120 that such a machine allows, and over the project's aim of 60 (pending as ci_two_cores); each run stays within the 30 minutes that sign-off allows a run. Profiles of the wake-up deck put the cost in the sequencer's clock edges at reltol 1e-4 times the whole circuit's device count: the time points hardly moved with the fast restore, but each Newton iteration costs a quarter more with the sequencer's 12 flops and 65 cells against 9 and 41, and the restore adds four long runs. Looser tolerances stop the runs at the clock edges, and KLU saves 5 to 8 % (Design failures page, "CI on two cores with the fast restore"); the aim of 5 minutes a whole-circuit run stays pending.
 
 The pdown_blocks bench splits the core's power-down current by block from the blocks' netlists, and the drift bench gives VA's leakage in power-down; `signoff run` skips both, since no row uses them, and `make typical` prints them. The datasheet gives the drift at each corner.
 
