@@ -44,17 +44,20 @@ FALSE_START = 200e-6
 FALSE_LENGTH = 0.5
 TRIPS_FILE = "trips.txt"
 
-DECK = """* model record: {title}
+# The records' decks share their header: card, corner, tolerances, supply and VCM.
+DECK_HEAD = """* model record: {title}
 .include {card}
 .temp {temp}
 .param vdd={vdd}
 .option method=gear reltol=1e-4 abstol=1e-15
 
-* supply, reference and control levels
-vdd vdd 0 {{vdd}}
+"""
+SUPPLY = """vdd vdd 0 {{vdd}}
 vvcm vcmsrc 0 {vcm}
 rvcm vcmsrc vcm 10k
-ven en 0 {{vdd}}
+"""
+
+DECK = DECK_HEAD + "* supply, reference and control levels\n" + SUPPLY + """ven en 0 {{vdd}}
 vboost boost 0 0
 vbias bias 0 0
 vfr fr 0 0
@@ -80,17 +83,7 @@ wrdata {data} v(out) v(vb)
 """
 
 
-RTL_DECK = """* model record: {title}
-.include {card}
-.temp {temp}
-.param vdd={vdd}
-.option method=gear reltol=1e-4 abstol=1e-15
-
-* supply, reference, EN, code and FR
-vdd vdd 0 {{vdd}}
-vvcm vcmsrc 0 {vcm}
-rvcm vcmsrc vcm 10k
-ven ensrc 0 pwl(0 0 {en_rise} 0 {en_rise_end} {{vdd}})
+RTL_DECK = DECK_HEAD + "* supply, reference, EN, code and FR\n" + SUPPLY + """ven ensrc 0 pwl(0 0 {en_rise} 0 {en_rise_end} {{vdd}})
 ren ensrc en 1k
 cen en 0 20f
 {controls}
