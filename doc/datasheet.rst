@@ -264,7 +264,9 @@ The comparator's trip points come from the restore_trip bench (the comparator al
 at VCM, VNB from a bias finger): the nominal run, and mean +- 3 sigma of 30 mismatch
 samples. The margin is the lowest positive trip less what a 100 mVpp sine at ten times
 f_c puts across the stack (49 mV), less the thd bench's baseline shift and less the 2 mV
-that VA may sit off VB at rest. Figures from the CI run of 2026-12-26 on commit 8c61518.
+that VA may sit off VB at rest. The flag delay is OUTW's response to an ideal +300 or
+-300 mV step of VA in the same bench, and the current off is the comparator's VDDL current
+with its enable FRE low. Figures from the CI run of 2026-12-26 on commit 8c61518.
 
 .. list-table::
    :header-rows: 1
@@ -325,8 +327,9 @@ A restore at the lowest code, from the restore bench, with the step on IN at 2.2
 
 At ff_hot the restore runs stop in the solver and give no figure; the rows stay open (see
 the Design failures page, "Restore bench at ff_hot"). The mixed-signal bench, with the
-model's comparator, restores at every corner in 39.5 us from the step, and the model's
-records give 44 us with a step that takes 10 us to rise.
+model's comparator, restores at every corner in 39.5 us from the step (same CI run), and
+the model's records give 44 us with a step that takes 10 us to rise (Model records page,
+``make records`` on commit 58754fb).
 
 Results
 -------

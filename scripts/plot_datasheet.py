@@ -26,6 +26,9 @@ WAKEUP_END_US = 124
 STEPS = ["0.3", "-0.3"]
 STEP_US = 2.2
 RESTORE_END_US = 82.2
+# the corner whose restore runs stop in the solver (pending in signoff/pending); a short run
+# at any other corner is an error, since the caption draws those corners
+RESTORE_STOPS = {"ff_hot"}
 
 
 def ac_corners(folder, output):
@@ -148,6 +151,8 @@ def restore(folder, output):
         for step, style in zip(STEPS, ["-", "--"]):
             table = record(folder / f"{corner}_step_{step}" / "restore.txt")
             if 1e6 * table["time"][-1] < RESTORE_END_US - 1:
+                if corner not in RESTORE_STOPS:
+                    raise SystemExit(f"restore plot: the {corner} run at {step} V stopped early")
                 print(f"restore plot: the {corner} run at {step} V stopped early, left out")
                 continue
             runs.append((table, f"{corner}, {1000 * float(step):+.0f} mV", color, style))
