@@ -156,21 +156,42 @@ reads its current.
 A wake-up therefore starts from wherever the input and the leakage have left VA. The
 wake-up rows cover VA 200 mV above and below VCM and VA at VSS at every corner.
 
-At power-up a supply detector on the sequencer's switched supply holds the sequencer in
-reset until that supply passes 0.68 to 0.82 V, whatever the level of EN. A controller
-may therefore tie EN high while VDD ramps, as long as VDD rises from 0 to its final
-value within 100 us with CLK running. The wake-up then starts at the first clock edge
-after the detector releases, with the usual 64 cycles of BOOST and READY at cycle 96.
-For example, in a 100 us ramp to 1.2 V the reset releases after 63.9 us at tt, at 0.76
-V, and READY rises 96 cycles later. The reset releases at 0.76, 0.82 and 0.68 V of the
-switched supply, 63.9, 76.8 and 51.7 us into the ramp, at tt, ss_cold and ff_hot. BOOST_BIAS,
-the second half of the boost, starts 32 cycles after the release, by which time the ramp
-has passed 1.08 V at every corner (by arithmetic from those release times; the powerup
-bench does not measure BOOST_BIAS). With a slower ramp it would not, and the whole circuit
-has not been simulated through a ramp, so EN must then be held low until VDD is within
-its range. On a wake-up from power-down the reset releases 50, 94 and 64 ns after EN at
-tt, ss_cold and ff_hot. These figures come from the powerup and seq_tran benches in the
-CI run of 2026-12-25 on commit c3f53cd.
+At power-up EN must be low while VDD ramps and stay low after VDD is within its range
+until the 10 nA reference has charged the reference line: IREF and VN, the gates of the
+unit array, its cascodes and the reference diodes. Hold EN low for at least 2 ms after VDD
+is within its range and 10 nA flows into IREF, and 45 us longer for each pF that the board
+puts on the IREF pin. In power-down nothing but the 10 nA charges the line, and it stays
+charged there, so a wake-up from a settled power-down needs no wait.
+
+The wait is arithmetic, not a run. The line carries 1410 um2 of lv NMOS gate (282 um2 on
+IREF and 1128 um2 on VN), at most 20.9 pF at the ss oxide's 14.8 fF/um2 (the kit's model
+cards), with about 0.2 pF of overlap and fringe and at most the drawn core's whole 1.93 pF
+of extracted wiring (CI run of 2026-12-26 on commit 8c61518): 23.0 pF in all. Charging it
+to V(IREF) at ss_cold, 0.448 V (ac and pdown benches, CI run of 2026-12-25 on commit
+c3f53cd), which VN stays below, takes at most 1.03 ms from 10 nA (0.66 ms at tt and 0.23
+ms at ff_hot, where V(IREF) is 0.278 and 0.092 V). A gate in weak inversion holds well
+below its oxide capacitance, so this bounds the charge from above. Near the end the
+reference diodes take over the current. Taking the slope factor n as 1.5, above the model
+card's 1.15, the stack of two gives n U_T (1 + n), 88 mV of V(IREF) for each e-fold of
+current at 0 C, so the line's last time constant is at most 23 pF times 88 mV over 10 nA,
+0.20 ms, and the second millisecond of the wait is about five of them.
+
+A wake-up started earlier, with EN tied high through a fast VDD ramp or raised just after
+it, leaves VA off VB after READY at ss_cold, outside the 2 mV band. VNB, which sets the
+servo's sinks and the 2 uA boost sink, follows the line, so at the end of the boost VB is
+not yet held at VCM and VA is left where VB was. At the lowest code the stack's time
+constant is about 0.18 s (1 / (2 pi f_c), with f_c near 0.9 Hz at ss_cold in the Results
+section), so the output stays off for up to seconds.
+
+In a supply ramp a supply detector on the sequencer's switched supply holds the sequencer
+in reset until that supply passes 0.68 to 0.82 V, whatever the level of EN, and the
+sequencer's count starts at the first clock edge after the release. In the powerup bench,
+which runs the sequencer alone through a 100 us ramp to 1.2 V with EN tied high, the reset
+releases at 0.76, 0.82 and 0.68 V of the switched supply, 63.9, 76.8 and 51.7 us into the
+ramp, at tt, ss_cold and ff_hot, and BOOST lasts 64 cycles with READY at cycle 96. These
+are the sequencer's lines only, not a settled output. On a wake-up from power-down the
+reset releases 50, 94 and 64 ns after EN at tt, ss_cold and ff_hot. These figures come
+from the powerup and seq_tran benches in the CI run of 2026-12-25 on commit c3f53cd.
 
 Codes
 -----
@@ -382,7 +403,7 @@ passives bcs).
      - 2.58 / 2.58 / 2.66
      - 2.54 / 2.54 / 2.62
      - 2.57 / 2.57 / 2.65
-   * - passband at 10 f_c, worst code, 200 fF
+   * - passband at 10 f_c, worst code, 200 fF (no comparator then; FR high now, below)
      - at least -1 dB
      - -0.17 / -0.17 / -
      - -0.16 / -0.16 / -
@@ -438,6 +459,15 @@ passives bcs).
      - 18.2 / 18.2 / - uVrms
      - 25.0 / 25.0 / - uVrms
 
+The passband row predates the comparator. The ac bench now runs with FR high, and in the
+README's table (CI run of 2026-12-26 on commit 8c61518) the extracted core's worst code
+gives -0.19, -0.17 and -0.20 dB at tt, ss_cold and ff_hot. That figure holds for FR high
+only. With FR low the comparator's sources and wells are pulled to VSS, so the 80 um2 of
+the high pair's VA fingers, which ride with VA while FR is high, load it to ground: with
+the low pair's 4 um2, 0.42 pF at the thick oxide's 5.0 fF/um2, and a little overlap. The
+loss at ten times f_c is then larger. No bench measures it; by arithmetic, 0.45 pF against
+the 18 pF of Cin at bcs costs about 0.2 dB more, well inside the limit.
+
 The model's wake-up is the mixed-signal bench's time for VA to settle within 2 mV of VB
 for good, measured from EN as the wakeup bench does on the transistors. Its THD at tt
 comes from the Model records page (``make records`` on commit 7386750). The sequencer's
@@ -487,8 +517,8 @@ why none was kept.
 
 .. figure:: ac_corners.png
 
-   Response of every code at tt, ss_cold and ff_hot into 200 fF, extracted core, from the
-   ac bench's data of the CI run of 2026-12-26 on commit 8c61518.
+   Response of every code at tt, ss_cold and ff_hot into 200 fF, FR high, extracted core,
+   from the ac bench's data of the CI run of 2026-12-26 on commit 8c61518.
 
 Corner frequency error budget
 -----------------------------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, in readings that worked concrete cases
 through it by hand and by arithmetic on the kit's data. A second reading of the plan
 added two cases (C1 and C2). Reviews of the first whole circuit (D1 to D10) and of the
-drawn core, the model and the flow (E1 to E7) followed. Each finding below names the run
+drawn core, the model and the flow (E1 to E8) followed. Each finding below names the run
 or test that covers it in this project. Where the circuit moved away from the plan, the Design failures page says why.
 
 .. list-table::
@@ -269,6 +269,12 @@ b153b29, stand beside them in the README's table.
        a test holds the pdown bench's copy to the top cell, and the datasheet gives one
        IREF figure.
      - thd stretch row; wakeup rows (``va_start``); tests/test_pdown_copy.py; datasheet
+   * - E8
+     - The power-up rule let a wake-up start before 10 nA charged the reference line,
+       leaving VA off VB after READY at ss_cold.
+     - output off for seconds
+     - EN low 2 ms after VDD is in range (arithmetic).
+     - datasheet, Modes; no bench
 
 Review of the fast-restore plan
 -------------------------------

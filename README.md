@@ -20,7 +20,7 @@ The figures come from the CI run of 2026-12-26 on commit 8c61518 (`.ci/run` in a
 |---|---|---|---|---|---|
 | f_c ratio, highest to lowest code | at least 50 | 59.3 | 58.4 | 54.7 | met |
 | middle-code f_c over typical | 0.5 to 2 | 1.00 | 0.95 | 1.12 | met |
-| passband at 10 f_c, worst code, 200 fF | at least -1 dB | -0.19 | -0.17 | -0.20 | met |
+| passband at 10 f_c, worst code, 200 fF, FR high | at least -1 dB | -0.19 | -0.17 | -0.20 | met |
 | f_c error against 1, 3, 8, 24, 64 Hz (tt only) | at most 20 % | 14.5 | | | met |
 | smallest step between codes | at least 1.5 | 2.58 | 2.54 | 2.57 | met |
 | wake-up, lowest code, VA 200 mV off, worse offset | at most 100 us | 70.53 | 70.64 | 69.40 | met |
@@ -38,7 +38,7 @@ The figures come from the CI run of 2026-12-26 on commit 8c61518 (`.ci/run` in a
 | gate-loop phase margin, worst state (project rows) | at least 45 deg | 54.5 | 59.1 | 57.6 | met |
 | gate-level sequencer from EN, FR high: BOOST, READY, BOOST_BIAS start and end, cycles (project rows) | 64, 96, 32, 64, each within 1 | 64, 96, 32, 64 | 64, 96, 32, 64 | 64, 96, 32, 64 | met |
 | gate-level sequencer: clock in Run with FR high and no flag (project row) | at most 0.1 V | 0.00006 | 0.00006 | 0.00007 | met |
-| power-up, 100 us ramp with EN tied high, worst flip-flop state: BOOST, READY, cycles (project rows) | 64 and 96, each within 1 | 64, 96 | 64, 96 | 64, 96 | met |
+| power-up, sequencer alone, 100 us ramp with EN tied high, worst flip-flop state: BOOST, READY, cycles (project rows) | 64 and 96, each within 1 | 64, 96 | 64, 96 | 64, 96 | met |
 | restore after a 300 mV step, lowest code, FR high: VA within 2 mV of VB, +300 / -300 mV (project row) | at most 150 us | 42.2, 42.2 | 42.4, 42.4 | no figure | pending |
 | restore: step to BOOST, BOOST, READY low, cycles; clock after the restore (project rows) | 5 to 7; 32, 64 within 1; at most 0.1 V | 5.30; 32, 64; 0.00003 V | 5.30; 32, 64; 0.00004 V | no figure | pending |
 | restore comparator trips, mean -+ 3 sigma, 30 samples (project rows) | +80 to +180 and -180 to -60 mV | +113.9 to +130.7, -123.1 to -105.5 | +102.7 to +119.3, -112.6 to -95.1 | +136.8 to +154.6, -145.3 to -126.9 | met |
