@@ -163,25 +163,27 @@ is within its range and 10 nA flows into IREF, and 45 us longer for each pF that
 puts on the IREF pin. In power-down nothing but the 10 nA charges the line, and it stays
 charged there, so a wake-up from a settled power-down needs no wait.
 
-The wait is arithmetic, not a run. The line carries 1410 um2 of lv NMOS gate (282 um2 on
-IREF and 1128 um2 on VN), at most 20.9 pF at the ss oxide's 14.8 fF/um2 (the kit's model
-cards), with about 0.2 pF of overlap and fringe and at most the drawn core's whole 1.93 pF
-of extracted wiring (CI run of 2026-12-26 on commit 8c61518): 23.0 pF in all. Charging it
-to V(IREF) at ss_cold, 0.448 V (ac and pdown benches, CI run of 2026-12-25 on commit
-c3f53cd), which VN stays below, takes at most 1.03 ms from 10 nA (0.66 ms at tt and 0.23
-ms at ff_hot, where V(IREF) is 0.278 and 0.092 V). A gate in weak inversion holds well
-below its oxide capacitance, so this bounds the charge from above. Near the end the
-reference diodes take over the current. Taking the slope factor n as 1.5, above the model
-card's 1.15, the stack of two gives n U_T (1 + n), 88 mV of V(IREF) for each e-fold of
-current at 0 C, so the line's last time constant is at most 23 pF times 88 mV over 10 nA,
-0.20 ms, and the second millisecond of the wait is about five of them.
+The wait is arithmetic, not a run. By the splitter's netlist the line carries 1410 um2 of
+lv NMOS gate (282 um2 on IREF and 1128 um2 on VN). By the kit's model cards that is at
+most 20.9 pF at the ss oxide's 14.8 fF/um2, with about 0.2 pF of overlap and fringe, and
+at most the drawn core's whole 1.93 pF of extracted wiring (CI run of 2026-12-26 on commit
+8c61518): 23.0 pF in all. Charging it to V(IREF) at ss_cold, 0.448 V (Results section),
+which VN stays below, takes at most 1.03 ms from 10 nA (0.66 ms at tt and 0.23 ms at
+ff_hot). A gate in weak inversion holds well below its oxide capacitance, so this bounds
+the charge from above. Near the end the reference diodes take over the current. Taking the
+slope factor n as 1.5, above the model card's 1.15, the stack of two gives n U_T (1 + n),
+88 mV of V(IREF) for each e-fold of current at 0 C, so the line's last time constant is at
+most 23 pF times 88 mV over 10 nA, 0.20 ms, and the second millisecond of the wait is
+about five of them.
 
 A wake-up started earlier, with EN tied high through a fast VDD ramp or raised just after
-it, leaves VA off VB after READY at ss_cold, outside the 2 mV band. VNB, which sets the
-servo's sinks and the 2 uA boost sink, follows the line, so at the end of the boost VB is
-not yet held at VCM and VA is left where VB was. At the lowest code the stack's time
-constant is about 0.18 s (1 / (2 pi f_c), with f_c near 0.9 Hz at ss_cold in the Results
-section), so the output stays off for up to seconds.
+it, leaves VA off VB after READY at ss_cold, outside the 2 mV band. No bench of the
+project starts a wake-up with the line still charging; this was seen in runs of the whole
+circuit from every node at 0 V made outside the project's benches, whose folders are not
+kept. VNB, which sets the servo's sinks and the 2 uA boost sink, follows the line, so at
+the end of the boost VB is not yet held at VCM and VA is left where VB was. At the lowest
+code the stack's time constant is about 0.18 s (1 / (2 pi f_c), with f_c near 0.9 Hz at
+ss_cold in the Results section), so the output stays off for up to seconds.
 
 In a supply ramp a supply detector on the sequencer's switched supply holds the sequencer
 in reset until that supply passes 0.68 to 0.82 V, whatever the level of EN, and the
@@ -462,11 +464,11 @@ passives bcs).
 The passband row predates the comparator. The ac bench now runs with FR high, and in the
 README's table (CI run of 2026-12-26 on commit 8c61518) the extracted core's worst code
 gives -0.19, -0.17 and -0.20 dB at tt, ss_cold and ff_hot. That figure holds for FR high
-only. With FR low the comparator's sources and wells are pulled to VSS, so the 80 um2 of
-the high pair's VA fingers, which ride with VA while FR is high, load it to ground: with
-the low pair's 4 um2, 0.42 pF at the thick oxide's 5.0 fF/um2, and a little overlap. The
-loss at ten times f_c is then larger. No bench measures it; by arithmetic, 0.45 pF against
-the 18 pF of Cin at bcs costs about 0.2 dB more, well inside the limit.
+only. By the comparator's netlist, with FR low its sources and wells are pulled to VSS, so
+the 80 um2 of the high pair's VA fingers, which ride with VA while FR is high, load it to
+ground: with the low pair's 4 um2, 0.42 pF at the thick oxide's 5.0 fF/um2, and a little
+overlap. The loss at ten times f_c is then larger. No bench measures it; by arithmetic,
+0.45 pF against the 18 pF of Cin at bcs costs about 0.2 dB more, well inside the limit.
 
 The model's wake-up is the mixed-signal bench's time for VA to settle within 2 mV of VB
 for good, measured from EN as the wakeup bench does on the transistors. Its THD at tt

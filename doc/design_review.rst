@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, in readings that worked concrete cases
 through it by hand and by arithmetic on the kit's data. A second reading of the plan
 added two cases (C1 and C2). Reviews of the first whole circuit (D1 to D10) and of the
-drawn core, the model and the flow (E1 to E8) followed. Each finding below names the run
+drawn core, the model, the flow and the datasheet (E1 to E8) followed. Each finding below names the run
 or test that covers it in this project. Where the circuit moved away from the plan, the Design failures page says why.
 
 .. list-table::
